@@ -1,0 +1,38 @@
+# gadmix: cells, benches and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all typical cells check-generated test pytest signoff crossings clean
+
+all: typical
+
+# Typical two-tone benches and the results table
+typical: check-generated
+	signoff sim signoff/gadmix.toml twotone_linear --corner tt
+	signoff sim signoff/gadmix.toml twotone_lowpower --corner tt
+	@cat build/signoff/gadmix.sim.twotone_linear/spec/table.md build/signoff/gadmix.sim.twotone_lowpower/spec/table.md
+
+# Regenerate the unit arrays and the VCE probe list from their generators
+cells:
+	$(PYTHON) cells/arrays.py
+	$(PYTHON) -m gadmix_measure.vce saves --deck benches/twotone_linear.sp --cells cells/*.sp --output benches/npn_nodes.inc
+
+# Committed generated files must equal what their generators write now
+check-generated:
+	$(PYTHON) cells/arrays.py --check
+	$(PYTHON) -m gadmix_measure.vce saves --deck benches/twotone_linear.sp --cells cells/*.sp --output build/npn_nodes.inc
+	diff -u benches/npn_nodes.inc build/npn_nodes.inc
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: check-generated pytest signoff
+
+clean:
+	rm -rf build

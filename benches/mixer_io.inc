@@ -1,0 +1,20 @@
+* source and load network around the mixer
+* Parameters from the deck: vs1, vs2 (IF tone peaks, open circuit), lo_amp, lo_dc.
+
+vcc vcc 0 {vdd}
+
+* IF tones 1.00 and 1.10 GHz from a floating 100 ohm source
+vif1 if_a ifn dc 0 sin(0 {vs1} 1.0g)
+vif2 if_b if_a dc 0 sin(0 {vs2} 1.1g)
+rif if_b ifp 100
+
+* LO 13 GHz through 100 ohm; 0.894 V open circuit is 0 dBm available
+vlo lo_a lon dc {lo_dc} sin({lo_dc} {lo_amp} 13g)
+rlo lo_a lop 100
+
+xdut vcc 0 ifp ifn lop lon outp outn range gadmix
+
+* output load
+rload outp outn 100
+cloadp outp 0 50f
+cloadn outn 0 50f

@@ -1,0 +1,21 @@
+* two-tone testbench body, shared by the linear and low-power decks
+.param vs1={sqrt(8*100*1e-3*10**(pin_dbm/10))} vs2={vs1} lo_amp=0.894 lo_dc=0
+.include mixer_io.inc
+
+* range pin through a source impedance
+vrange range_drive 0 {range_v}
+rrange range_drive range 1k
+
+.include npn_nodes.inc
+.save v(outp) v(outn)
+.option reltol=1e-5
+
+.control
+set filetype=binary
+tran 0.5p 12n 0 0.5p
+write twotone_lo.raw
+alterparam pin_dbm = $pin_high
+reset
+tran 0.5p 12n 0 0.5p
+write twotone_hi.raw
+.endc

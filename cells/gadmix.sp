@@ -1,0 +1,31 @@
+* gadmix top level
+.subckt gadmix VCC GND IFP IFN LOP LON OUTP OUTN RANGE
+
+* bias and range control
+* Keep-alive currents go straight to the outer references, behind the range switches.
+xbias VCC RC IOA IOB RA RB VBN IFB LOB GND bias
+xrange VCC RANGE VBN VLS IOA IOB RA RB GND range_ctl
+
+* IF transconductor
+xifterm IFP IFN IFB GND if_term
+xtriplet CP CN IFP IFN EC EA EB GND triplet
+xtails EC EA EB RC RA RB GND tails
+
+* LO path and switching quad
+xlo VCC LOP LON LOB VBN VLS QBP QBN GND lo_buffer
+xquad CP CN QBP QBN OUTP OUTN GND quad
+xloads VCC OUTP OUTN GND loads
+
+* estimated wire loads
+* The triplet collectors run across the triplet array to the quad, and the quad bases
+* from the level shifters across the quad.
+xcw_cp CP GND cparasitic c=30f
+xcw_cn CN GND cparasitic c=30f
+xcw_qbp QBP GND cparasitic c=20f
+xcw_qbn QBN GND cparasitic c=20f
+xcw_outp OUTP GND cparasitic c=25f
+xcw_outn OUTN GND cparasitic c=25f
+xcw_ec EC GND cparasitic c=15f
+xcw_ea EA GND cparasitic c=15f
+xcw_eb EB GND cparasitic c=15f
+.ends gadmix

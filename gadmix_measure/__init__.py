@@ -1,0 +1,1 @@
+"""Figures for the gadmix testbenches, computed from the raw files that ngspice writes."""

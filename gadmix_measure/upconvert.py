@@ -1,0 +1,49 @@
+"""Conversion gain of one IF tone in both ranges, and the simulation's numerical floor."""
+
+from .common import main_guard, parser, run_folder
+from .raw import read_plot
+from .spectrum import tone_powers
+from .twotone import WINDOW_LENGTH, WINDOW_START
+
+RANGES = ("linear", "lowpower")
+
+
+def upconvert_figures(plots, pin, lo, if_tone, floor_bins, positive="v(outp)", negative="v(outn)"):
+    """Gain of each range and the highest power in bins where no real product falls.
+
+    plots maps a range name to its transient plot.
+    """
+    result = {}
+    floor = []
+    output = lo + if_tone
+    for name in RANGES:
+        powers = tone_powers(plots[name], [output, *floor_bins], WINDOW_START, WINDOW_LENGTH, positive, negative)
+        result[f"gain_{name}_db"] = powers[output] - pin
+        floor.extend(powers[frequency] for frequency in floor_bins)
+    result["gain_min_db"] = min(result[f"gain_{name}_db"] for name in RANGES)
+    result["floor_dbm"] = max(floor)
+    return result
+
+
+def figures(arguments):
+    folder = run_folder(arguments.dir)
+    plots = {name: read_plot(folder / f"upconvert_{name}.raw") for name in RANGES}
+    return upconvert_figures(plots, arguments.pin, arguments.lo_ghz * 1e9, arguments.if_ghz * 1e9,
+                             [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn)
+
+
+def main():
+    command = parser("conversion gain from upconvert_linear.raw and upconvert_lowpower.raw")
+    command.add_argument("--pin", type=float, default=-35.0, help="available IF power, dBm")
+    command.add_argument("--lo-ghz", type=float, default=13.0)
+    command.add_argument("--if-ghz", type=float, default=1.00)
+    command.add_argument("--floor-ghz", nargs="+", type=float, default=[13.90, 14.20],
+                         help="output bins that hold no real product of one IF tone")
+    command.add_argument("--outp", default="v(outp)")
+    command.add_argument("--outn", default="v(outn)")
+    arguments = command.parse_args()
+    main_guard("upconvert", lambda: figures(arguments))
+
+
+if __name__ == "__main__":
+    main()
