@@ -1,9 +1,5 @@
 LO buffer driving the switching quad in both ranges
 
-* One copy of buffer and quad for each range, so that one transient covers both. The bias
-* cell is stood in for by ideal PTAT sources, and the triplet by PTAT current sinks of its
-* 27 C collector currents with 280 fF on each of its collectors.
-
 .option method=gear reltol=1e-4
 
 vcc vcc 0 {vdd}
@@ -11,17 +7,24 @@ vcc vcc 0 {vdd}
 * linear range
 vlo_lin src_lin lon_lin dc 0 sin(0 0.894 13g)
 rsrc_lin src_lin lop_lin 100
+
+* bias cell stand-in
 vlob_lin lobs_lin 0 {vdd-0.05}
 rlob_lin lobs_lin lob_lin 200
 bbn_lin vcc vbn_lin i=50u*(temper+273.15)/300.15
 xmref_lin vbn_lin vbn_lin 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 vsup_lin vcc vcc_lin 0
 xlo_lin vcc_lin lop_lin lon_lin lob_lin vbn_lin vbn_lin qbp_lin qbn_lin 0 lo_buffer
 xq_lin cp_lin cn_lin qbp_lin qbn_lin outp_lin outn_lin 0 quad
+
+* triplet stand-in, PTAT tails and 280 fF on each collector
 bcp_lin cp_lin 0 i=11.45m*(temper+273.15)/300.15
 bcn_lin cn_lin 0 i=11.45m*(temper+273.15)/300.15
 ccp_lin cp_lin 0 280f
 ccn_lin cn_lin 0 280f
+
+* output loads
 rlp_lin vcc outp_lin 78
 rln_lin vcc outn_lin 78
 rout_lin outp_lin outn_lin 100
@@ -31,17 +34,24 @@ con_lin outn_lin 0 50f
 * low-power range
 vlo_low src_low lon_low dc 0 sin(0 0.894 13g)
 rsrc_low src_low lop_low 100
+
+* bias cell stand-in
 vlob_low lobs_low 0 {vdd-0.05}
 rlob_low lobs_low lob_low 200
 bbn_low vcc vbn_low i=50u*(temper+273.15)/300.15
 xmref_low vbn_low vbn_low 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 vsup_low vcc vcc_low 0
 xlo_low vcc_low lop_low lon_low lob_low vbn_low 0 qbp_low qbn_low 0 lo_buffer
 xq_low cp_low cn_low qbp_low qbn_low outp_low outn_low 0 quad
+
+* triplet stand-in, PTAT tails and 280 fF on each collector
 bcp_low cp_low 0 i=4.05m*(temper+273.15)/300.15
 bcn_low cn_low 0 i=4.05m*(temper+273.15)/300.15
 ccp_low cp_low 0 280f
 ccn_low cn_low 0 280f
+
+* output loads
 rlp_low vcc outp_low 78
 rln_low vcc outn_low 78
 rout_low outp_low outn_low 100
