@@ -6,9 +6,12 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 
 # triplet sizing
-CENTRE_UNITS = 16
+CENTRE_UNITS = 48
 OUTER_SMALL_UNITS = 5
 AREA_RATIO = 28
+# 87.5 ohm on each centre unit, found by two-tone sweeps of the triplet at the three
+# corners: the IM3 slope stays at 2.94 to 3.21 with IIP3 no lower than -3.2 dBm
+CENTRE_EMITTER_RESISTOR = "w=6u l=1.77u"
 
 # tail mirrors: the same current a unit in reference and tail, so no VBE difference moves the ratio
 CENTRE_TAIL_UNITS = 16
@@ -28,16 +31,27 @@ def units(prefix, count, collector, base, emitter):
     return [f"x{prefix}_{k} {collector} {base} {emitter} GND npn13G2 Nx=1" for k in range(1, count + 1)]
 
 
+def degenerated_units(prefix, count, collector, base, emitter):
+    lines = []
+    for k in range(1, count + 1):
+        lines += [f"x{prefix}_{k} {collector} {base} {prefix}_{k} GND npn13G2 Nx=1",
+                  f"xr{prefix}_{k} {prefix}_{k} {emitter} GND rppd {CENTRE_EMITTER_RESISTOR}"]
+    return lines
+
+
 def triplet():
     big = AREA_RATIO * OUTER_SMALL_UNITS
     lines = header("triplet", "CP CN IFP IFN EC EA EB GND")
     lines += [
-        f"* Centre pair of {CENTRE_UNITS} units a side: its offset sets the LO leakage, and",
-        "* the mismatch falls only as the square root of the unit count.",
+        f"* Centre pair of {CENTRE_UNITS} units a side: its offset sets the LO leakage, and the",
+        "* mismatch falls only as the square root of the unit count (16 units missed -32 dBm).",
+        "",
+        "* Each centre unit has its own emitter resistor, so the pair keeps the degeneration that",
+        "* its equiripple point was found with while the extra units cut its offset.",
         "",
         "* centre pair",
-        *units("qc1", CENTRE_UNITS, "CP", "IFP", "EC"),
-        *units("qc2", CENTRE_UNITS, "CN", "IFN", "EC"),
+        *degenerated_units("qc1", CENTRE_UNITS, "CP", "IFP", "EC"),
+        *degenerated_units("qc2", CENTRE_UNITS, "CN", "IFN", "EC"),
         "",
         f"* Outer pairs of {big}:{OUTER_SMALL_UNITS} units (area ratio {AREA_RATIO}), wired so that pair A",
         "* is offset by +VT ln A and pair B by -VT ln A. The small side's emitter resistance",
@@ -69,26 +83,39 @@ def quad():
     return lines
 
 
+def tail_cell(name, collector, base, emitter_node, length):
+    return [f"xq{name} {collector} {base} {emitter_node} GND npn13G2 Nx=1",
+            f"xr{name} {emitter_node} GND GND rppd w=2u l={length}"]
+
+
 def tails():
-    lines = header("tails", "EC EA EB RC RA RB GND")
+    lines = header("tails", "EC EA EB RC RO GND")
     lines += [
-        "* Each tail is a row of unit cells (npn13G2 over its own rppd) mirrored from one",
-        "* identical diode-connected cell, so the ratio holds in both ranges at equal density.",
-        f"* Centre: {CENTRE_TAIL_UNITS} cells at 0.40 mA, 0.25 V on 625 ohm. Outer: {OUTER_TAIL_UNITS} cells at 0.51 mA on",
-        "* 486 ohm, so each outer tail is 1.12 times the centre, a little under the equiripple",
+        "* Each tail is a row of unit cells (npn13G2 over its own rppd) mirrored from identical",
+        "* diode-connected cells, so the ratio holds in both ranges at equal density.",
+        f"* Centre: {CENTRE_TAIL_UNITS} cells at 0.40 mA, 0.25 V on 625 ohm. Outer: {OUTER_TAIL_UNITS} cells a tail at 0.51 mA",
+        "* on 486 ohm, so each outer tail is 1.12 times the centre, a little under the equiripple",
         "* ratio for A = 28 (1.146), where the IM3 slope moves least over corners.",
         "",
+        "* centre tail",
+        *tail_cell("c0", "RC", "RC", "ec0", "4.59u"),
     ]
-    for name, collector, reference, length, count in (("c", "EC", "RC", "4.59u", CENTRE_TAIL_UNITS),
-                                                      ("a", "EA", "RA", "3.51u", OUTER_TAIL_UNITS),
-                                                      ("b", "EB", "RB", "3.51u", OUTER_TAIL_UNITS)):
-        lines += [f"* tail {name}", f"xq{name}0 {reference} {reference} e{name}0 GND npn13G2 Nx=1",
-                  f"xr{name}0 e{name}0 GND GND rppd w=2u l={length}"]
-        for k in range(1, count + 1):
-            lines += [f"xq{name}{k} {collector} {reference} e{name}{k} GND npn13G2 Nx=1",
-                      f"xr{name}{k} e{name}{k} GND GND rppd w=2u l={length}"]
-        lines.append("")
-    lines.append(".ends tails")
+    for k in range(1, CENTRE_TAIL_UNITS + 1):
+        lines += tail_cell(f"c{k}", "EC", "RC", f"ec{k}", "4.59u")
+    lines += [
+        "",
+        "* outer tails",
+        "* Both outer tails hang from one reference of two cells. The outer pairs are",
+        "* cross-wired, so any difference between their tails reaches the output as an offset",
+        "* current and so as LO leakage; one shared reference leaves only the spread of the",
+        "* tail cells themselves.",
+        *tail_cell("o0a", "RO", "RO", "eo0a", "3.51u"),
+        *tail_cell("o0b", "RO", "RO", "eo0b", "3.51u"),
+    ]
+    for name, collector in (("a", "EA"), ("b", "EB")):
+        for k in range(1, OUTER_TAIL_UNITS + 1):
+            lines += tail_cell(f"{name}{k}", collector, "RO", f"e{name}{k}", "3.51u")
+    lines += ["", ".ends tails"]
     return lines
 
 

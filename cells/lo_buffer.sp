@@ -1,5 +1,5 @@
 * gadmix LO buffer
-.subckt lo_buffer VCC LOP LON LOB VBN VLS QBP QBN GND
+.subckt lo_buffer VCC LOP LON LOB IFB VLS QBP QBN GND
 
 * LO termination
 * 50 ohm halves make the 100 ohm match, and wide bars keep the head resistance small
@@ -23,9 +23,17 @@ xqln1 COLP FEN TAIL GND npn13G2 Nx=1
 xqln2 COLP FEN TAIL GND npn13G2 Nx=1
 
 * limiter tail
-* 110 units of the VBN reference give 5.5 mA, the least that still puts 0.4 V of LO
-* on the quad bases at the slow cold corner.
-xmt TAIL VBN GND GND sg13_hv_nmos w=440u l=1u ng=110 as=84.8p ad=83.6p ps=490.4u pd=481.8u
+* The tail has a local reference instead of the shared VBN line. The tail drain carries
+* the LO at twice its frequency, and through the gate-drain capacitance it used to pump
+* VBN, whose weak diode then drifted for tens of ns and moved every sink on the line.
+* The local diode runs at 0.5 mA, so it settles within a nanosecond.
+* 4.4 kohm from VCC sets 0.5 mA through the diode at tt.
+xrtg VCC TG GND rppd w=2u l=34u
+* Diode of 10 units against 110 in the tail: 5.5 mA at tt.
+xmtg TG TG GND GND sg13_hv_nmos w=40u l=1u ng=10 as=7.72p ad=6.52p ps=48.72u pd=40.12u
+xmt TAIL TG GND GND sg13_hv_nmos w=440u l=1u ng=110 as=84.8p ad=83.6p ps=490.4u pd=481.8u
+* Holds the gate still against the tail's LO ripple.
+xctg TG GND cap_cmim w=20u l=20u
 * The tail capacitor holds the emitters at their mean over the LO cycle, so the pair
 * conducts in pulses near the LO peaks. This raises the fundamental at the collectors
 * by about a third and keeps the emitters from dipping at each crossing.
@@ -54,9 +62,13 @@ xrun VCC QBN GND rppd w=1u l=17.91u
 * 1.9 pF, large against the 150 fF or so at each quad base
 xcsp QBP COLP cap_cmim w=36u l=36u
 xcsn QBN COLN cap_cmim w=36u l=36u
-* four units of the VLS reference, 200 uA in the linear range
-xmsp QBP VLS GND GND sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsn QBN VLS GND GND sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* Four units of the VLS reference, 200 uA in the linear range. Each sink is cascoded
+* from the IF bias level, a quiet low-impedance node, so that the LO on the quad bases
+* does not reach the VLS line and, through the range switch, VBN.
+xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * wire loads
 xcw_qbp QBP GND cparasitic c=20f

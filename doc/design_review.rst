@@ -44,8 +44,8 @@ yet been run at every corner, the row says so and the open item stands in ``sign
    * - DR-5
      - LO leakage misses -32 dBm with the planned sizes under the kit's 10 % area sigma.
      - serious
-     - 16 units a side in the centre pair, gain held to what OIP3 needs, offset budgeted at the
-       hot corner.
+     - 48 units a side in the centre pair, each with its own emitter resistor so the triplet's
+       balance holds; gain held to what OIP3 needs, offset budgeted at the hot corner.
      - ``lo_leakage``, 20 samples at every corner
    * - DR-6
      - The output drop falls by 0.6 V in the low-power range, which the limiter collectors

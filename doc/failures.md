@@ -15,7 +15,8 @@ tones at -35 and -25 dBm) gave slopes of 3.24 to 3.29 at tt for A = 16 with a 6-
 outer device, and 3.8 to 3.9 at slow_cold for A = 20 and A = 24 with 6 units. The small device's
 emitter resistance falls with temperature and moves the curve towards a cubic null when cold.
 With a 4-unit small device the slope stays between 2.93 and 3.11 at the three corners for A
-from 16 to 28, at the cost of 3 to 4 dB of IIP3.
+from 16 to 28, at the cost of 3 to 4 dB of IIP3. A 5-unit small device with A = 28 sits
+between the two (2.88 to 3.26, IIP3 no lower than -2.9 dBm at slow_cold) and was taken.
 
 ## Cutting the outer references upset every bias output
 Opening the IOA and IOB paths lets those mirror outputs rise to VCC, which pulls the shared PMOS
@@ -27,3 +28,46 @@ ground in the low-power range instead of opening it, and ICEN then recovers with
 The first start-up pulled only the PMOS gate line. The PMOS cascodes stayed off, so no current
 reached the core and the cell stayed in its zero-current state. The start-up now also pulls the
 cascode bias line, and both ramps start at every corner.
+
+## LO drive short of target at the planned limiter current
+With a 4 mA limiter tail the LO at the quad bases reached only 0.31 to 0.34 V peak at
+slow_cold, against 0.4 V. The tail went to 5.5 mA at tt, the limiter got a tail capacitor (the
+pair then conducts in pulses near the LO peaks) and a bypassed common-mode load, and the quad
+bases a 4.7 kohm pull-up so the limiter collectors can sit lower. The LO buffer draws 8.1 mA at
+tt instead of the planned 6 mA, and its collectors sit near VCC - 0.8 V instead of VCC - 0.5 V.
+
+## A static LO source that was not static
+The first range-step run printed an output tone of -235 dBm in the steady linear run, and the
+bench's floor check failed it. The LO source had its static value as a `dc` value only, which
+ngspice uses for the operating point and then drops in the transient, so the quad sat balanced.
+The static value now goes in the sine's offset as well.
+
+## Gain drift after the LO starts
+The upconvert bench's floor bins read -95 dBm, against a target of -128 dBm, and the low-level
+IM3 sat within a few dB of it, which pulled the IM3 slope down to 2.43 and rejected the pair.
+The 14 GHz amplitude fell by 0.16 % over the 10 ns window. Averaged node voltages showed the
+cause: the limiter tail's drain carries the LO at twice its frequency and pumped VBN through
+the gate-drain capacitance, and VBN, a 50 uA diode line loaded by large gates, drifted with a
+time constant of about 10 ns and moved every sink on it (IF bias level, quad-base level
+shifters). Self-heating was ruled out as the main cause by a run with it switched off. The
+limiter tail now has its own 0.5 mA reference and the level-shifter sinks are cascoded from the
+IF bias level, which took the floor to -104.7 dBm. What is left (0.05 % over the window) is the
+slow settling of the quad-base bias and self-heating, and the row stays open.
+
+## LO leakage at the limit with 16 centre units
+With 16 units a side in the centre pair the worst of 20 mismatch samples gave -31.8 dBm at tt
+in the linear range, over the -32 dBm limit before the hot corner adds its share. Going to 48
+bare units brought it to -33.8 dBm but took the triplet's IIP3 from -1.8 to -7.7 dBm at tt,
+because the 16-unit pair's own emitter resistance (1.8 ohm a side) was part of its
+equiripple balance. Each of the 48 units now carries its own 87.5 ohm rppd, which restores the
+degeneration while keeping the threefold area.
+
+## LO leakage from the outer tails
+After the centre pair was enlarged, one mismatch sample of 20 still leaked -29.4 dBm in the
+linear range and only -37 dBm in the low-power range. The outer pairs are cross-wired, so each
+outer tail sends about 93 % of its current to one collector, and any difference between the two
+outer tails is an output offset current. Each tail had its own one-unit reference and its own
+bias output, whose mismatch gave about 1.4 % between the tails. Both outer tails now hang from
+one shared two-cell reference fed by the sum of both bias outputs, which leaves only the spread
+of the 14-cell tails. The worst of 20 samples went to -39.4 dBm (linear) and -40.1 dBm
+(low-power) at tt. Enlarging the level-shifter sinks sixteenfold, tried first, changed nothing.
