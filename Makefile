@@ -34,5 +34,14 @@ signoff:
 
 test: check-generated pytest signoff
 
+# Crossings that CI does not run (slow process hot, fast process cold), run once before
+# the corners count as closed
+CROSSING_BENCHES := supply startup gm_sweep upconvert
+crossings:
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/gadmix.toml $$bench --corner slow_cold --at temp=85 || exit 1; \
+	  signoff sim signoff/gadmix.toml $$bench --corner fast_hot --at temp=-40 || exit 1; \
+	done
+
 clean:
 	rm -rf build

@@ -33,20 +33,20 @@ xmn_vbn VBN VBN GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * outputs
 xmp_cen cen_mid pgate VCC VCC sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 16 units, 0.40 mA
 xmc_cen ICEN pcascode cen_mid VCC sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 16 units
-xmp_ioa ioa_mid pgate VCC VCC sg13_hv_pmos w=184u l=2u ng=16 as=38.4p ad=35p ps=213.7u pd=190.1u ; 18.4 units, 0.46 mA
-xmc_ioa IOA pcascode ioa_mid VCC sg13_hv_pmos w=92u l=1u ng=8 as=20.9p ad=17.5p ps=118.6u pd=95.04u ; 18.4 units
-xmp_iob iob_mid pgate VCC VCC sg13_hv_pmos w=184u l=2u ng=16 as=38.4p ad=35p ps=213.7u pd=190.1u ; 18.4 units, 0.46 mA
-xmc_iob IOB pcascode iob_mid VCC sg13_hv_pmos w=92u l=1u ng=8 as=20.9p ad=17.5p ps=118.6u pd=95.04u ; 18.4 units
-xmp_ioak ioak_mid pgate VCC VCC sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two units, 50 uA
-xmc_ioak IOAK pcascode ioak_mid VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; two units
-xmp_iobk iobk_mid pgate VCC VCC sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two units, 50 uA
-xmc_iobk IOBK pcascode iobk_mid VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; two units
+xmp_ioa ioa_mid pgate VCC VCC sg13_hv_pmos w=144u l=2u ng=16 as=30.2p ad=27.5p ps=171.7u pd=152.1u ; 14.4 units, 0.36 mA
+xmc_ioa IOA pcascode ioa_mid VCC sg13_hv_pmos w=72u l=1u ng=8 as=16.4p ad=13.7p ps=94.6u pd=75.0u ; 14.4 units
+xmp_iob iob_mid pgate VCC VCC sg13_hv_pmos w=144u l=2u ng=16 as=30.2p ad=27.5p ps=171.7u pd=152.1u ; 14.4 units, 0.36 mA
+xmc_iob IOB pcascode iob_mid VCC sg13_hv_pmos w=72u l=1u ng=8 as=16.4p ad=13.7p ps=94.6u pd=75.0u ; 14.4 units
+xmp_ioak ioak_mid pgate VCC VCC sg13_hv_pmos w=60u l=2u ng=6 as=13.6p ad=10.6p ps=75.4u pd=54.8u ; six units, 150 uA
+xmc_ioak IOAK pcascode ioak_mid VCC sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=5.3p ps=37.7u pd=27.4u ; six units
+xmp_iobk iobk_mid pgate VCC VCC sg13_hv_pmos w=60u l=2u ng=6 as=13.6p ad=10.6p ps=75.4u pd=54.8u ; six units, 150 uA
+xmc_iobk IOBK pcascode iobk_mid VCC sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=5.3p ps=37.7u pd=27.4u ; six units
 
 * lo and if bias levels
 * rshift adds VBE/rshift to the PTAT current in rlevel. The drop to IFB is then 1.3 VBE plus
 * a PTAT part, and their drifts cancel to a few mV over -40 to 85 C.
 xrlob VCC LOB GND rppd w=2u l=3.8u ; 0.53 kohm, 48 mV at 90 uA
-xrlevel LOB level GND rppd w=1u l=29u ; 7.6 kohm, sets IFB at VCC - 1.45 V
+xrlevel LOB level GND rppd w=1u l=31.4u ; 8.15 kohm, sets IFB at VCC - 1.5 V
 xrshift level IFB GND rppd w=1u l=22.9u b=3 ; 25 kohm across the follower VBE
 xmc_level level ncascode level_mid GND sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the sink VDS near VBN, so the drop ignores VCC
 xmn_level level_mid VBN GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 50 uA
