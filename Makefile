@@ -20,10 +20,13 @@ cells:
 	$(PYTHON) -m gadmix_measure.vce saves --deck benches/twotone_linear.sp --cells cells/*.sp --output benches/npn_nodes.inc
 
 # Committed generated files must equal what their generators write now
+# (the probe list's first line names the output path, so it is left out of the comparison)
 check-generated:
 	$(PYTHON) cells/arrays.py --check
+	mkdir -p build
 	$(PYTHON) -m gadmix_measure.vce saves --deck benches/twotone_linear.sp --cells cells/*.sp --output build/npn_nodes.inc
-	diff -u benches/npn_nodes.inc build/npn_nodes.inc
+	tail -n +2 benches/npn_nodes.inc > build/npn_nodes.committed
+	tail -n +2 build/npn_nodes.inc | diff -u build/npn_nodes.committed -
 
 pytest:
 	$(PYTHON) -m pytest -q tests
