@@ -15,7 +15,7 @@ bbn_lin vcc vbn_lin i=50u*(temper+273.15)/300.15
 xmref_lin vbn_lin vbn_lin 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 vsup_lin vcc vcc_lin 0
-vifb_lin ifb_lin 0 {vdd-1.45}
+vifb_lin ifb_lin 0 {vdd-1.5}
 xlo_lin vcc_lin lop_lin lon_lin lob_lin ifb_lin vbn_lin qbp_lin qbn_lin 0 lo_buffer
 xq_lin cp_lin cn_lin qbp_lin qbn_lin outp_lin outn_lin 0 quad
 
@@ -43,7 +43,7 @@ bbn_low vcc vbn_low i=50u*(temper+273.15)/300.15
 xmref_low vbn_low vbn_low 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 vsup_low vcc vcc_low 0
-vifb_low ifb_low 0 {vdd-1.45}
+vifb_low ifb_low 0 {vdd-1.5}
 xlo_low vcc_low lop_low lon_low lob_low ifb_low 0 qbp_low qbn_low 0 lo_buffer
 xq_low cp_low cn_low qbp_low qbn_low outp_low outn_low 0 quad
 

@@ -1,5 +1,5 @@
 * source and load network around the mixer
-* Parameters from the deck: vs1, vs2 (IF tone peaks, open circuit), lo_amp, lo_dc.
+* Parameters from the deck: vs1, vs2 (IF tone peaks, open circuit), lo_amp, lo_dc (static LO).
 
 vcc vcc 0 {vdd}
 
@@ -9,7 +9,10 @@ vif2 if_b if_a dc 0 sin(0 {vs2} 1.1g)
 rif if_b ifp 100
 
 * LO 13 GHz through 100 ohm; 0.894 V open circuit is 0 dBm available
-vlo lo_a lon dc {lo_dc} sin({lo_dc} {lo_amp} 13g)
+* A static LO ramps up over the first nanosecond from a zero operating point. With the
+* quad steered hard at time zero, KLU found no operating point at fast_hot.
+vlo lo_a lo_b dc 0 sin(0 {lo_amp} 13g)
+vlo_static lo_b lon dc 0 pwl(0 0 1n {lo_dc})
 rlo lo_a lop 100
 
 xdut vcc 0 ifp ifn lop lon outp outn range gadmix

@@ -13,7 +13,7 @@ xinv2n LIN LP GND GND sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * The main part of each outer reference is steered, never left open: in the low-power
 * range it is dumped to ground, so the bias cell's output stays in saturation and the
 * range change settles at the speed of the mirrors, not of a recovering cascode.
-* 10 um switches drop under 10 mV at 0.46 mA with 2.3 V of gate drive.
+* 10 um switches drop under 10 mV at 0.36 mA with 2.3 V of gate drive.
 xsa IOA LIN RA GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xda IOA LP GND GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsb IOB LIN RB GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -38,8 +38,9 @@ yet been run at every corner, the row says so and the open item stands in ``sign
      - Switched-off outer tails float out of the VCE window, and a grounded-base reference sits
        at 0 V.
      - serious
-     - Outer tails drop to a keep-alive current of about 10 % in the low-power range, so every
-       npn13G2 carries current in both ranges.
+     - Outer tails drop to a keep-alive current in the low-power range, so every npn13G2
+       carries current in both ranges. At 10 % the outer tail cells still reached 1.61 V at
+       fast_hot, so the keep-alive is 30 % and the IF bias sits at VCC - 1.5 V.
      - ``twotone_lowpower.vce_min_v`` and ``vce_max_v``
    * - DR-5
      - LO leakage misses -32 dBm with the planned sizes under the kit's 10 % area sigma.
@@ -96,8 +97,10 @@ yet been run at every corner, the row says so and the open item stands in ``sign
      - With PTAT tails, LO leakage at the hot corner and OIP3 at the cold corner may not close
        together, because both rise with the tail current.
      - serious
-     - Open. The first figures at typical are in the README; the corners decide whether the
-       tails need a flatter temperature law.
+     - Open. Leakage closed with margin once the centre pair grew and the outer tails shared one
+       reference (worst of 20 samples -39.4 dBm at tt, -39.2 dBm at fast_hot on the samples
+       that ran). Linear OIP3 at slow_cold is +3.7 dBm, 0.7 dB above the limit, so a flatter
+       tail law is still worth trying and stays on the pending list.
      - ``lo_leakage`` at fast_hot and ``twotone_linear`` at slow_cold
    * - R2-3
      - ``range_step`` could take an unsettled gain at the end of its record as the final value.
