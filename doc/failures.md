@@ -88,3 +88,10 @@ small'. Its static LO steered the quad hard at time zero, and KLU found no opera
 up over the first nanosecond from a zero operating point, the same point the other benches
 start from, and the bench settles in 2.4 ns at fast_hot. Six of 20 LO-leakage mismatch samples
 at fast_hot still fail to find an operating point; signoff runs those samples at tt only.
+
+## Lost low-power operating point in one mismatch sample
+In the CI run, tt sample 3 of the LO-leakage bench stopped at its low-power operating point
+(gmin and source stepping failed under KLU), while the same netlist in the linear range and the
+same low-power point run as a bare operating point converged. With `rshunt=1e12` (1 Tohm from
+every node to ground) or `gmin=1e-11` the low-power transient starts; rshunt went into the
+sign-off options.
