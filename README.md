@@ -122,4 +122,4 @@ ngspice thread each (KLU solver):
 | startup | 3 s |
 
 The whole CI run (pytest, every bench at three corners, 20 leakage samples and the planted
-fault) took CI_TOTAL on this 8-core machine.
+fault) took 957 s on this 8-core machine, 896 s of it in the specification rows and 51 s in the fault.
