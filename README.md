@@ -66,8 +66,9 @@ area keeps the pair's offset, and so the LO leakage, low, and the resistors give
 degeneration that 16 bare units would, which is where the equiripple balance with the outer
 pairs was found. The outer pairs are 140:5 units. The small side's own emitter resistance skews
 their curves, and that is what holds the IM3 slope near 3 dB/dB at every corner instead of
-swinging around a cubic null. The sweep that chose the point (triplet alone, ideal PTAT
-references) gave slopes of 2.94 to 3.21 and an IIP3 no lower than -3.2 dBm over the corners.
+swinging around a cubic null. The sweep that chose the point (schematic two-tone runs of the
+triplet alone with ideal PTAT references, a scratch deck that is not committed) gave slopes of
+2.94 to 3.21 and an IIP3 no lower than -3.2 dBm over the corners.
 
 The tails are rows of unit cells, each an npn13G2 over its own rppd, mirrored from identical
 diode-connected cells so that the ratio holds at the same current density in both ranges. Both
