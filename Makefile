@@ -28,6 +28,16 @@ check-generated:
 	tail -n +2 benches/npn_nodes.inc > build/npn_nodes.committed
 	tail -n +2 build/npn_nodes.inc | diff -u build/npn_nodes.committed -
 
+# Drawn cells: the KLayout script writes build/gds/CELL.gds, the own rule script measures them
+PYTHON_EXE ?= python3
+DRAWN := quad
+.PHONY: layout rules
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/draw.py $(DRAWN)
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -35,7 +45,7 @@ signoff:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: check-generated pytest signoff
+test: check-generated layout rules pytest signoff
 
 # Crossings that CI does not run (slow process hot, fast process cold), run once before
 # the corners count as closed

@@ -31,6 +31,14 @@ def units(prefix, count, collector, base, emitter):
     return [f"x{prefix}_{k} {collector} {base} {emitter} GND npn13G2 Nx=1" for k in range(1, count + 1)]
 
 
+def dummy_units(prefix, emitters, collectors):
+    """Layout dummies, two a row: base and emitter on the row's emitter node and collector on
+    one of the array's collector nodes (left end first), so each is off and keeps the array's VCE."""
+    return [f"x{prefix}{row}{side} {collector} {emitter} {emitter} GND npn13G2 Nx=1"
+            for row, emitter in enumerate(emitters, 1)
+            for side, collector in zip("lr", collectors)]
+
+
 def degenerated_units(prefix, count, collector, base, emitter):
     lines = []
     for k in range(1, count + 1):
@@ -79,7 +87,13 @@ def quad():
     for name, collector, base, emitter in (("q1", "OUTP", "QBP", "CP"), ("q2", "OUTN", "QBN", "CP"),
                                            ("q3", "OUTN", "QBP", "CN"), ("q4", "OUTP", "QBN", "CN")):
         lines += [f"* {name}", *units(name, QUAD_UNITS, collector, base, emitter), ""]
-    lines.append(".ends quad")
+    lines += [
+        "* Layout dummies at both ends of each row. Every row has one on each output, so both",
+        "* outputs and both emitter nodes carry the same dummy load.",
+        *dummy_units("qd", ("CP", "CN", "CN", "CP"), ("OUTP", "OUTN")),
+        "",
+        ".ends quad",
+    ]
     return lines
 
 
