@@ -72,6 +72,11 @@ def triplet():
         "* outer pair B",
         *units("qb1", OUTER_SMALL_UNITS, "CP", "IFP", "EB"),
         *units("qb2", big, "CN", "IFN", "EB"),
+        "",
+        "* layout dummies at the row ends of each block",
+        *dummy_units("qda", ("EA",) * 5, ("CP", "CN")),
+        *dummy_units("qdc", ("EC",) * 4, ("CP", "CN")),
+        *dummy_units("qdb", ("EB",) * 5, ("CP", "CN")),
         ".ends triplet",
     ]
     return lines

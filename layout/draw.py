@@ -15,7 +15,7 @@ KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 KIT_KLAYOUT = "ihp-sg13g2/libs.tech/klayout"
 
 # layers (GDS layer, datatype)
-ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
+CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TEXT = 25
@@ -44,6 +44,7 @@ ROW_TRACK_HALF = 400
 
 # straps and buses
 STRAP_WIDTH, STRAP_GAP = 2000, 1000
+BUS_WIDTH, BAND_GAP = 2000, 1000
 VIA_SIZE, VIA_PITCH = 190, 480
 
 
@@ -83,13 +84,16 @@ class Drawing:
                 x, y = left + i * VIA_PITCH, bottom + j * VIA_PITCH
                 self.add(VIA[level], db.Box(x, y, x + VIA_SIZE, y + VIA_SIZE))
 
-    def stack(self, low, high, x, y, half_width=400, half_height=300):
-        """Landing pads and two vias a level from metal low up to metal high at (x, y)."""
+    def stack(self, low, high, x, y, upright=False):
+        """Landing pads and two vias a level from metal low up to metal high at (x, y), side by
+        side, or one above the other where the stack lands on a narrow upright bar."""
+        half_width, half_height = (150, 400) if upright else (400, 300)
         for level in range(low, high + 1):
             self.add(METAL[level], box(x - half_width, y - half_height, x + half_width, y + half_height))
         for level in range(low, high):
-            for dx in (-205, 205):
-                self.add(VIA[level], box(x + dx - 95, y - 95, x + dx + 95, y + 95))
+            for offset in (-205, 205):
+                dx, dy = (0, offset) if upright else (offset, 0)
+                self.add(VIA[level], box(x + dx - 95, y + dy - 95, x + dx + 95, y + dy + 95))
 
     def place(self, name, x, y, rotation=0):
         self.top.insert(db.CellInstArray(self.cells[name].cell_index(), db.Trans(rotation, False, x, y)))
@@ -113,7 +117,7 @@ def kit_npn(drawing):
 
 
 def kit_rppd(drawing, width_um, length_um):
-    """One rppd PCell, made static. The kit's PCells are made one at a time."""
+    """One rppd PCell variant, made static so that the GDS needs no PCell library."""
     name = f"rppd_w{width_um:g}_l{length_um:g}".replace(".", "p")
     if name not in drawing.cells:
         variant = drawing.layout.create_cell("rppd", "SG13_dev", {"w": f"{width_um:g}u", "l": f"{length_um:g}u"})
@@ -199,39 +203,37 @@ def orbits(rows, columns):
 
 
 def centroid_fill(rows, columns, groups):
-    """Groups of units placed in whole orbits, inner groups first, equal groups taking turns."""
+    """Groups of units laid in orbits about the centre, the first group innermost. Neighbouring
+    groups of equal size share orbits by a parity that the half turn keeps (a checkerboard
+    where it can), which interleaves them."""
     grid = [[None] * columns for _ in range(rows)]
     free = orbits(rows, columns)
-    queue = [list(group) for group in groups]
-    turn = 0
-    while any(queue) and free:
-        pending = [group for group in queue if group]
-        if len(pending) > 1 and len({len(group) for group in pending}) == 1:
-            group = pending[turn % len(pending)]
-            turn += 1
+    if (rows + columns) % 2 == 0:
+        parity = lambda r, c: (r + c) % 2
+    elif columns % 2:
+        parity = lambda r, c: c % 2
+    else:
+        parity = lambda r, c: r % 2
+    stages = []
+    for group in groups:
+        if stages and len(stages[-1][0]) == len(group):
+            stages[-1].append(list(group))
         else:
-            group = pending[0]
-        pair = free.pop(0)
-        if len(pair) == 2 and len(group) == 1:
-            # a lone unit needs a single slot: take the next one that has
-            single = next((p for p in free if len(p) == 1), None)
-            if single:
-                free.insert(0, pair)
-                free.remove(single)
-                pair = single
-        for r, c in pair[:len(group)]:
-            grid[r][c] = group.pop()
-    if any(queue):
-        sys.exit("draw: the array is too small for its units")
+            stages.append([list(group)])
+    for stage in stages:
+        while any(stage):
+            if not free:
+                sys.exit("draw: the array is too small for its units")
+            slots = free.pop(0)
+            group = stage[parity(*slots[0]) % len(stage)]
+            if not group:
+                group = next(group for group in stage if group)
+            if len(group) < len(slots):
+                free.insert(0, slots[len(group):])
+                slots = slots[:len(group)]
+            for r, c in slots:
+                grid[r][c] = group.pop()
     return grid
-
-
-def checkerboard(rows, columns, first, second):
-    """Two equal devices in a checkerboard, which keeps both centroids in the middle."""
-    if (rows + columns) % 2 or len(first) != len(second) or len(first) * 2 != rows * columns:
-        return centroid_fill(rows, columns, [first, second])
-    first, second = list(first), list(second)
-    return [[(first if (r + c) % 2 == 0 else second).pop() for c in range(columns)] for r in range(rows)]
 
 
 def with_dummies(grid, dummies):
@@ -295,17 +297,17 @@ def draw_block(drawing, grid, x0, y_top):
             block.b_tracks.append((net, y + low, y + high, r))
             drawing.add(METAL[2], box(block.left, y + low, block.right, y + high))
 
+        # row track, and the next row's place
         if resistor is None:
-            low, high = E_TRACK
-            block.row_tracks.append((row_net, y + low, y + high))
-            drawing.add(METAL[3], box(block.left, y + low, block.right, y + high))
+            track = (y + E_TRACK[0], y + E_TRACK[1])
+            block.bottom = track[0]
             next_y = y - PLAIN_PITCH_Y
         else:
             track, bottom = draw_resistor_row(drawing, row, block.column_x, y, resistor)
-            block.row_tracks.append((row_net, *track))
-            drawing.add(METAL[3], box(block.left, track[0], block.right, track[1]))
-            next_y = bottom - RESISTOR_GAP - RING[3]
-        block.bottom = min(y + RING[1], block.row_tracks[-1][1]) if resistor is None else next_y + RING[3]
+            block.bottom = bottom - RESISTOR_GAP
+            next_y = block.bottom - RING[3]
+        block.row_tracks.append((row_net, *track))
+        drawing.add(METAL[3], box(block.left, track[0], block.right, track[1]))
         y = next_y
 
     # column lines
@@ -366,8 +368,8 @@ def draw_resistor_row(drawing, row, column_x, y, size):
     across = width + 800 > PITCH_X - 600
     if across:
         origin_y = section_top - 200
-        near = (0, origin_y - 320)
-        far = (length + 560, origin_y - width + 320)
+        near = (0, origin_y - 470)
+        far = (length + 560, origin_y - width + 470)
         bottom = origin_y - width - 200
     else:
         origin_y = section_top - (length + 610)
@@ -382,8 +384,8 @@ def draw_resistor_row(drawing, row, column_x, y, size):
         if unit.resistor:
             if across:
                 drawing.place(name, x + 280, origin_y, rotation=3)
-                drawing.stack(1, 3, x + near[0], near[1], half_width=300)
-                drawing.stack(1, 3, x + far[0], far[1], half_width=300)
+                drawing.stack(1, 3, x + near[0], near[1], upright=True)
+                drawing.stack(1, 3, x + far[0], far[1], upright=True)
             else:
                 drawing.place(name, x - width // 2, origin_y)
                 drawing.stack(1, 3, x + near[0], near[1])
@@ -401,11 +403,11 @@ def left_straps(drawing, blocks, nets, first_x):
     """Metal 4 straps left of the blocks, one a row-track net, joining its rows."""
     x = first_x
     for net in nets:
-        rows = [(y1, y2) for block in blocks for name, y1, y2 in block.row_tracks if name == net]
-        top, bottom = max(y2 for _, y2 in rows), min(y1 for y1, _ in rows)
+        rows = [(block, y1, y2) for block in blocks for name, y1, y2 in block.row_tracks if name == net]
+        top, bottom = max(y2 for *_, y2 in rows), min(y1 for _, y1, _ in rows)
         drawing.add(METAL[4], box(x - STRAP_WIDTH, bottom, x, top))
-        for y1, y2 in rows:
-            drawing.add(METAL[3], box(x - STRAP_WIDTH, y1, min(block.left for block in blocks), y2))
+        for block, y1, y2 in rows:
+            drawing.add(METAL[3], box(x - STRAP_WIDTH, y1, block.left, y2))
             drawing.vias(3, x - STRAP_WIDTH, y1, x, y2)
         drawing.label(net, 4, x - STRAP_WIDTH // 2, (top + bottom) // 2)
         x -= STRAP_WIDTH + STRAP_GAP
@@ -416,51 +418,55 @@ def right_straps(drawing, blocks, nets, first_x):
     """Metal 3 straps right of the blocks, one a base net, joining its tracks."""
     x = first_x
     for net in nets:
-        tracks = [(y1, y2) for block in blocks for name, y1, y2, _ in block.b_tracks if name == net]
-        top, bottom = max(y2 for _, y2 in tracks), min(y1 for y1, _ in tracks)
+        tracks = [(block, y1, y2) for block in blocks for name, y1, y2, _ in block.b_tracks if name == net]
+        top, bottom = max(y2 for *_, y2 in tracks), min(y1 for _, y1, _ in tracks)
         drawing.add(METAL[3], box(x, bottom, x + STRAP_WIDTH, top))
-        for y1, y2 in tracks:
-            drawing.add(METAL[2], box(max(block.right for block in blocks), y1, x + STRAP_WIDTH, y2))
+        for block, y1, y2 in tracks:
+            drawing.add(METAL[2], box(block.right, y1, x + STRAP_WIDTH, y2))
             drawing.vias(2, x, y1, x + STRAP_WIDTH, y2, margin=60)
         drawing.label(net, 3, x + STRAP_WIDTH // 2, (top + bottom) // 2)
         x += STRAP_WIDTH + STRAP_GAP
     return x
 
 
-def bus_band(drawing, blocks_above, blocks_below, nets, y_top, width, x_range):
-    """Metal 5 buses, one a collector net, that the column lines of the blocks above and
-    below reach on metal 4. Returns each bus's y range."""
-    buses = {}
-    y = y_top
-    for net in nets:
-        buses[net] = (y - width, y)
-        y -= width + STRAP_GAP
-    for net, (y1, y2) in buses.items():
-        drawing.add(METAL[5], box(x_range[net][0], y1, x_range[net][1], y2))
-    for blocks, above in ((blocks_above, True), (blocks_below, False)):
-        for block in blocks:
-            for lines in block.lines.values():
-                for net, x1, x2 in lines:
-                    y1, y2 = buses[net]
-                    edge = block.bottom if above else block.top
-                    drawing.add(METAL[4], box(x1, edge, x2, y1 if above else y2))
-                    drawing.vias(4, x1, y1, x2, y2)
+def bus_band(drawing, block, nets, above, width, x_range):
+    """Metal 5 buses, one a collector net, above or below a block, which its column lines reach
+    on metal 4. Returns each bus's y range."""
+    buses, edge = {}, block.top if above else block.bottom
+    for k, net in enumerate(nets):
+        near = BAND_GAP + k * (width + STRAP_GAP)
+        buses[net] = (edge + near, edge + near + width) if above else (edge - near - width, edge - near)
+        drawing.add(METAL[5], box(x_range[net][0], buses[net][0], x_range[net][1], buses[net][1]))
+    for lines in block.lines.values():
+        for net, x1, x2 in lines:
+            y1, y2 = buses[net]
+            drawing.add(METAL[4], box(x1, edge, x2, y2 if above else y1))
+            drawing.vias(4, x1, y1, x2, y2)
     return buses
 
 
+def band_height(nets, width):
+    return BAND_GAP + len(nets) * (width + STRAP_GAP)
+
+
 def ground(drawing, blocks, row_ground_nets=()):
-    """Metal 1 straps over the outer ring sides join every ring; ground row tracks drop to them."""
-    top, bottom = max(block.top for block in blocks), min(block.bottom for block in blocks)
+    """Metal 1 straps over the outer ring sides join each block's rings, L-shaped pieces join
+    the blocks, and ground row tracks drop onto the left strap."""
     for block in blocks:
         for x in (block.column_x[0] + RING[0], block.column_x[-1] + RING[2] - RING_WIDTH):
             drawing.add(METAL[1], box(x, block.bottom, x + RING_WIDTH, block.top))
         for net, y1, y2 in block.row_tracks:
             if net in row_ground_nets:
-                x = block.column_x[0] + RING[0] + RING_WIDTH // 2
-                drawing.stack(1, 3, x, (y1 + y2) // 2, half_width=250)
-    block = blocks[0]
-    drawing.label("GND", 1, block.column_x[0] + RING[0] + RING_WIDTH // 2, block.row_y[0])
-    return top, bottom
+                drawing.stack(1, 3, block.column_x[0] + RING[0] + RING_WIDTH // 2, (y1 + y2) // 2, upright=True)
+    for upper, lower in zip(blocks, blocks[1:]):
+        middle = (upper.bottom + lower.top) // 2
+        for upper_x, lower_x in ((upper.column_x[0] + RING[0], lower.column_x[0] + RING[0]),
+                                 (upper.column_x[-1] + RING[2] - RING_WIDTH, lower.column_x[-1] + RING[2] - RING_WIDTH)):
+            drawing.add(METAL[1], box(upper_x, middle - RING_WIDTH // 2, upper_x + RING_WIDTH, upper.bottom))
+            drawing.add(METAL[1], box(upper_x, middle - RING_WIDTH // 2, lower_x + RING_WIDTH, middle + RING_WIDTH // 2))
+            drawing.add(METAL[1], box(lower_x, lower.top, lower_x + RING_WIDTH, middle + RING_WIDTH // 2))
+    first = blocks[0]
+    drawing.label("GND", 1, first.column_x[0] + RING[0] + RING_WIDTH // 2, first.row_y[0])
 
 
 # cells
@@ -482,11 +488,10 @@ def quad(drawing):
         row_dummies += take(dummies, lambda u, e=emitter: u.emitter == e, 2, "quad dummies")
     block = draw_block(drawing, with_dummies(grid, row_dummies), 0, 0)
 
-    left_straps(drawing, [block], ["CP", "CN"], block.left - 1000)
-    right_straps(drawing, [block], ["QBP", "QBN"], block.right + 1000)
-    x_range = {net: (block.left, block.right) for net in ("OUTP", "OUTN")}
-    buses = bus_band(drawing, [], [block], ["OUTN", "OUTP"], block.top + 1000 + 2 * 3000 + STRAP_GAP,
-                     3000, x_range)
+    left_straps(drawing, [block], ["CP", "CN"], block.left - STRAP_GAP)
+    right_straps(drawing, [block], ["QBP", "QBN"], block.right + STRAP_GAP)
+    outputs = ["OUTN", "OUTP"]
+    buses = bus_band(drawing, block, outputs, True, 3000, {net: (block.left, block.right) for net in outputs})
     for net, (y1, y2) in buses.items():
         drawing.label(net, 5, (block.left + block.right) // 2, (y1 + y2) // 2)
     ground(drawing, [block])
@@ -496,48 +501,46 @@ def triplet(drawing):
     units = read_units("triplet")
     dummies = [unit for unit in units if unit.dummy]
     pool = [unit for unit in units if not unit.dummy]
-    blocks = []
-    y = 0
     plans = []
     for emitter in ("EA", "EC", "EB"):
         row_dummies = [unit for unit in dummies if unit.emitter == emitter]
-        rows = len(row_dummies) // 2
         members = [unit for unit in pool if unit.row_net == emitter]
+        rows = len(row_dummies) // 2
         if not rows or not members:
-            sys.exit(f"draw: triplet: no rows or units on {emitter}")
+            sys.exit(f"draw: triplet: no rows or no units on {emitter}")
         columns = math.ceil(len(members) / rows)
+        by_collector = {}
+        for unit in members:
+            by_collector.setdefault(unit.collector, []).append(unit)
         if emitter == "EC":
-            first = [unit for unit in members if unit.collector == "CP"]
-            second = [unit for unit in members if unit.collector == "CN"]
-            grid = checkerboard(rows, columns, first, second)
+            grid = centroid_fill(rows, columns, [by_collector.get("CP", []), by_collector.get("CN", [])])
         else:
-            by_collector = {}
-            for unit in members:
-                by_collector.setdefault(unit.collector, []).append(unit)
+            # an odd count of small units needs a centre slot, so an odd number of columns
             small, large = sorted(by_collector.values(), key=len)
-            if rows % 2 == 0 or columns % 2 == 0:
-                columns += columns % 2 == 0
+            if len(small) % 2 and rows % 2 and columns % 2 == 0:
+                columns += 1
             grid = centroid_fill(rows, columns, [small, large])
-        plans.append((emitter, with_dummies(grid, row_dummies)))
+        plans.append(with_dummies(grid, row_dummies))
 
-    widest = max(len(grid[0]) for _, grid in plans)
-    band_height = 2 * 2000 + STRAP_GAP
-    for index, (emitter, grid) in enumerate(plans):
+    # outer pair A, its buses above; centre pair and outer pair B, theirs below
+    nets = ["CP", "CN"]
+    widest = max(len(grid[0]) for grid in plans)
+    blocks, y = [], 0
+    for index, grid in enumerate(plans):
         x0 = (widest - len(grid[0])) * PITCH_X // 2
-        block = draw_block(drawing, grid, x0, y)
-        blocks.append(block)
-        y = block.bottom - (2 * 1000 + band_height if index < 2 else 0)
+        top = y if index else y - band_height(nets, BUS_WIDTH)
+        blocks.append(draw_block(drawing, grid, x0, top))
+        y = blocks[-1].bottom - 2 * BAND_GAP - (band_height(nets, BUS_WIDTH) if index else 0)
 
     left = min(block.left for block in blocks)
     right = max(block.right for block in blocks)
-    far_left = left_straps(drawing, blocks, ["EA", "EC", "EB"], left - 1000)
-    far_right = right_straps(drawing, blocks, ["IFP", "IFN"], right + 1000)
+    far_left = left_straps(drawing, blocks, ["EA", "EC", "EB"], left - STRAP_GAP)
+    far_right = right_straps(drawing, blocks, ["IFP", "IFN"], right + STRAP_GAP)
     x_range = {"CP": (far_left - STRAP_WIDTH, right), "CN": (left, far_right + STRAP_WIDTH)}
-    upper = bus_band(drawing, [blocks[0]], [blocks[1]], ["CP", "CN"], blocks[0].bottom - 1000, 2000, x_range)
-    lower = bus_band(drawing, [], [blocks[2]], ["CP", "CN"], blocks[1].bottom - 1000, 2000, x_range)
+    bands = [bus_band(drawing, block, nets, index == 0, BUS_WIDTH, x_range) for index, block in enumerate(blocks)]
     for net, x in (("CP", far_left - STRAP_WIDTH), ("CN", far_right)):
-        drawing.add(METAL[5], box(x, lower[net][0], x + STRAP_WIDTH, upper[net][1]))
-        drawing.label(net, 5, x + STRAP_WIDTH // 2, upper[net][0])
+        drawing.add(METAL[5], box(x, bands[-1][net][0], x + STRAP_WIDTH, bands[0][net][1]))
+        drawing.label(net, 5, x + STRAP_WIDTH // 2, bands[0][net][0])
     ground(drawing, blocks)
 
 
@@ -545,43 +548,37 @@ def tails(drawing):
     units = read_units("tails")
     dummies = [unit for unit in units if unit.dummy]
     pool = [unit for unit in units if not unit.dummy]
-    refs = [unit for unit in pool if unit.diode]
-    centre_nets, outer_nets = {"EC"}, {"EA", "EB"}
+    centre_base = {unit.base for unit in pool if unit.collector == "EC"}
     plans = []
-    for nets in (centre_nets, outer_nets):
-        own_refs = [unit for unit in refs
-                    if any(u.base == unit.base or u.base == unit.collector for u in pool
-                           if u.collector in nets and not u.diode)]
-        if not own_refs:
-            # the tail bases may hang on a line of their own: the reference is then
-            # the one whose collector no tail of the other block uses
-            own_refs = [unit for unit in refs if unit.base not in
-                        {u.base for u in pool if u.collector in (outer_nets if nets is centre_nets else centre_nets)}]
-        groups = [own_refs]
-        for net in sorted(nets):
-            groups.append([unit for unit in pool if unit.collector == net and not unit.diode])
+    for nets in (["EC"], ["EA", "EB"]):
+        # the reference of a tail is the diode on its base line; the outer tails' own
+        # base line may be switched apart from their reference, which then is every other diode
+        refs = [unit for unit in pool if unit.diode and (unit.base in centre_base) == (nets == ["EC"])]
+        groups = [refs] + [[unit for unit in pool if unit.collector == net] for net in nets]
         row_dummies = [unit for unit in dummies if unit.collector in nets]
         rows = len(row_dummies) // 2
         count = sum(len(group) for group in groups)
+        if not rows or not refs:
+            sys.exit(f"draw: tails: no rows or no reference for {nets}")
         columns = math.ceil(count / rows)
-        if (count % 2) != (rows * columns % 2):
+        if len(refs) % 2 and rows % 2 and columns % 2 == 0:
             columns += 1
         plans.append(with_dummies(centroid_fill(rows, columns, groups), row_dummies))
 
     widest = max(len(grid[0]) for grid in plans)
-    centre = draw_block(drawing, plans[0], (widest - len(plans[0][0])) * PITCH_X // 2, 0)
-    band_height = 3 * 2000 + 2 * STRAP_GAP
-    outer = draw_block(drawing, plans[1], (widest - len(plans[1][0])) * PITCH_X // 2,
-                       centre.bottom - 2 * 1000 - band_height)
+    centre_nets, outer_nets = ["EC"], ["EA", "EB"]
+    centre = draw_block(drawing, plans[0], (widest - len(plans[0][0])) * PITCH_X // 2,
+                        -band_height(centre_nets, BUS_WIDTH))
+    outer = draw_block(drawing, plans[1], (widest - len(plans[1][0])) * PITCH_X // 2, centre.bottom - 2 * BAND_GAP)
     blocks = [centre, outer]
     left = min(block.left for block in blocks)
     right = max(block.right for block in blocks)
     bases = sorted({net for block in blocks for net, *_ in block.b_tracks})
-    right_straps(drawing, blocks, bases, right + 1000)
-    x_range = {net: (left, right) for net in ("EC", "EA", "EB")}
-    buses = bus_band(drawing, [centre], [outer], ["EC", "EA", "EB"], centre.bottom - 1000, 2000, x_range)
-    for net, (y1, y2) in buses.items():
-        drawing.label(net, 5, (left + right) // 2, (y1 + y2) // 2)
+    right_straps(drawing, blocks, bases, right + STRAP_GAP)
+    for block, nets, above in ((centre, centre_nets, True), (outer, outer_nets, False)):
+        buses = bus_band(drawing, block, nets, above, BUS_WIDTH, {net: (left, right) for net in nets})
+        for net, (y1, y2) in buses.items():
+            drawing.label(net, 5, (left + right) // 2, (y1 + y2) // 2)
     ground(drawing, blocks, row_ground_nets={"GND"})
 
 
