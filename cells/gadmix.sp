@@ -17,14 +17,9 @@ xquad CP CN QBP QBN OUTP OUTN GND quad
 xloads VCC OUTP OUTN GND loads
 
 * estimated wire loads
-* The triplet collectors run across the triplet array to the quad, and the quad bases
-* from the level shifters across the quad.
+* The triplet collectors run across the triplet array to the quad.
 xcw_cp CP GND cparasitic c=30f
 xcw_cn CN GND cparasitic c=30f
-xcw_qbp QBP GND cparasitic c=20f
-xcw_qbn QBN GND cparasitic c=20f
-xcw_outp OUTP GND cparasitic c=25f
-xcw_outn OUTN GND cparasitic c=25f
 xcw_ec EC GND cparasitic c=15f
 xcw_ea EA GND cparasitic c=15f
 xcw_eb EB GND cparasitic c=15f
