@@ -16,11 +16,4 @@ xlo VCC LOP LON LOB IFB VLS QBP QBN GND lo_buffer
 xquad CP CN QBP QBN OUTP OUTN GND quad
 xloads VCC OUTP OUTN GND loads
 
-* estimated wire loads
-* The triplet collectors run across the triplet array to the quad.
-xcw_cp CP GND cparasitic c=30f
-xcw_cn CN GND cparasitic c=30f
-xcw_ec EC GND cparasitic c=15f
-xcw_ea EA GND cparasitic c=15f
-xcw_eb EB GND cparasitic c=15f
 .ends gadmix

@@ -391,6 +391,8 @@ def draw_resistor_row(drawing, row, column_x, y, size):
                 drawing.stack(1, 3, x + near[0], near[1])
                 drawing.stack(1, 3, x + far[0], far[1])
             drawing.add(METAL[3], box(x - 300, y, x + 300, near[1]))
+            # the schematic's name for the node between emitter and resistor, for probes
+            drawing.label(unit.emitter, 3, x, y + RING[1])
         else:
             # a dummy's emitter goes straight to the row track
             drawing.add(METAL[3], box(x - 300, y, x + 300, far[1]))
@@ -598,10 +600,27 @@ def load_kit():
     return kit
 
 
+def picture(gds, name, path):
+    """A PNG of the drawn cell in the kit's colours, without text."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], KIT_KLAYOUT, "tech/sg13g2.lyp"))
+    view.active_cellview().cell_name = name
+    for layer in view.each_layer():
+        if layer.source_layer == 63 or layer.source_datatype == TEXT:
+            layer.visible = False
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 800, 600)
+
+
 def main():
     parser = argparse.ArgumentParser(description="draw the unit arrays")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--output", default=str(ROOT / "build/gds"))
+    parser.add_argument("--picture", metavar="FOLDER", help="also write FOLDER/CELL.png")
     arguments = parser.parse_args()
     kit = load_kit()
     for name in arguments.cells:
@@ -611,6 +630,8 @@ def main():
         path = Path(arguments.output) / f"{name}.gds"
         drawing.write(path)
         print(f"draw: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        if arguments.picture:
+            picture(path, name, Path(arguments.picture) / f"{name}.png")
 
 
 if __name__ == "__main__":

@@ -95,3 +95,33 @@ In the CI run, tt sample 3 of the LO-leakage bench stopped at its low-power oper
 same low-power point run as a bare operating point converged. With `rshunt=1e12` (1 Tohm from
 every node to ground) or `gmin=1e-11` the low-power transient starts; rshunt went into the
 sign-off options.
+
+## Layout: via arrays off the 5 nm grid
+The first quad had 1440 via2_drw_Offgrid errors. The via arrays were centred on their landing
+pads with integer halves, which put some vias on odd nanometres. Array corners are now snapped
+to the 5 nm grid before the vias are placed.
+
+## Layout: two vias side by side on a 0.3 um resistor head
+The centre pair's rppd lie across the unit pitch, so their heads are upright bars 0.3 um wide,
+and the ground drops in the tails land on the 0.5 um ring strap. Two vias side by side there
+broke V1.c, V2.c and the metal endcap rules (V1.c1, M2.c1, M3.c1). Stacks on a narrow bar now
+put their two vias one above the other.
+
+## Layout: one quad base with twice the ground load of the other
+In the first quad every row gave QBN the upper base track and QBP the lower one, which runs
+closer to the substrate ring. The extraction gave 30 fF from QBP to ground against 15 fF for
+QBN, an imbalance that the LO sees directly. The two base nets now swap tracks from row to row,
+which gave 16 and 19 fF, and the coupling between them fell from 36 to 20 fF.
+
+## Layout: extracted emitter nodes lost their schematic names
+The triplet and tails units each have their own node between emitter and rppd (c1_1, a1 and so
+on), and the VCE probes in benches/npn_nodes.inc save those nodes by their schematic names. Magic
+named them emitter, emitter_, emitter__ and so on, so none of the 143 probes would have been
+found once the cells were extracted. The layout script now labels each of these nodes in the top
+cell with its schematic name, and the extracted netlists carry the names the probes expect.
+
+## Layout: wide-line rule check that found nothing
+The first version of layout/rules.py passed a test layout with two 12 um wide Metal2 lines 0.5 um
+apart. It checked the space between the metal and its own wide part with KLayout's shielded
+separation check, in which the coincident edges of a shape and its wide copy shield each other.
+The check now runs unshielded, and the test case stays in tests/test_layout_rules.py.
