@@ -30,7 +30,7 @@ check-generated:
 
 # Drawn cells: the KLayout script writes build/gds/CELL.gds, the own rule script measures them
 PYTHON_EXE ?= python3
-DRAWN := quad triplet
+DRAWN := quad triplet tails
 .PHONY: layout rules
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/draw.py $(DRAWN)

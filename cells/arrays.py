@@ -134,7 +134,14 @@ def tails():
     for name, collector in (("a", "EA"), ("b", "EB")):
         for k in range(1, OUTER_TAIL_UNITS + 1):
             lines += tail_cell(f"{name}{k}", collector, "RO", f"e{name}{k}", "3.51u")
-    lines += ["", ".ends tails"]
+    lines += [
+        "",
+        "* layout dummies at the row ends, base and emitter on ground",
+        *dummy_units("qdc", ("GND",), ("EC", "EC")),
+        *dummy_units("qdo", ("GND", "GND"), ("EA", "EB")),
+        "",
+        ".ends tails",
+    ]
     return lines
 
 
