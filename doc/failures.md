@@ -124,4 +124,6 @@ cell with its schematic name, and the extracted netlists carry the names the pro
 The first version of layout/rules.py passed a test layout with two 12 um wide Metal2 lines 0.5 um
 apart. It checked the space between the metal and its own wide part with KLayout's shielded
 separation check, in which the coincident edges of a shape and its wide copy shield each other.
-The check now runs unshielded, and the test case stays in tests/test_layout_rules.py.
+The check now runs unshielded, and the test case stays in tests/test_layout_rules.py. Note that
+the kit's KLayout deck builds M2.f the same way and also passes that pair, while it reports the
+same gap beside a narrow line, so the project's own script is the only check of two wide lines.
