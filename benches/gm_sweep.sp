@@ -5,9 +5,9 @@ gadmix triplet DC transfer, both ranges
 * carry in the mixer. The collectors are held where the quad holds them.
 vcc vcc 0 {vdd}
 vrange range 0 {range_v}
-xbias vcc rc ioa iob ro ro vbn ifb lob 0 bias
-xrange vcc range vbn vls ioa iob ro ro 0 range_ctl
-xtails ec ea eb rc ro 0 tails
+xbias vcc rc ioa iob ro vbn ifb lob 0 bias
+xrange vcc range vbn vls ioa iob ro rob 0 range_ctl
+xtails ec ea eb rc ro rob 0 tails
 xtriplet cp cn ifp ifn ec ea eb 0 triplet
 
 * the LO bias feeds only the follower base currents in the mixer

@@ -6,7 +6,7 @@ gadmix bias cell start-up from a dead supply
 * dc sets the operating point and the ramp drives both transients
 vcc vcc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
-xbias vcc icen ioa iob ioak iobk vbn ifb lob 0 bias
+xbias vcc icen ioa iob iok vbn ifb lob 0 bias
 
 * centre tail reference
 vmon icen icen_load 0
@@ -38,15 +38,12 @@ xload_iob_5 iob_load iob_load 0 0 npn13G2 Nx=1
 xload_iob_6 iob_load iob_load 0 0 npn13G2 Nx=1
 xload_iob_7 iob_load iob_load 0 0 npn13G2 Nx=1
 xload_iob_8 iob_load iob_load 0 0 npn13G2 Nx=1
-vioak ioak ioak_load 0
-xload_ioak_1 ioak_load ioak_load 0 0 npn13G2 Nx=1
-viobk iobk iobk_load 0
-xload_iobk_1 iobk_load iobk_load 0 0 npn13G2 Nx=1
+viok iok iok_load 0
+xload_iok_1 iok_load iok_load 0 0 npn13G2 Nx=1
 
 * level and gate loads
 xload_vbn vbn_drain vbn 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vvbn vbn_drain 0 1
-rload_ifb ifb 0 18k
 rload_lob lob 0 330k
 
 .control

@@ -7,7 +7,7 @@ gadmix up-conversion of one 1.00 GHz tone, both ranges
 vrange range_drive 0 {range_v}
 rrange range_drive range 1k
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.qbp) v(xdut.qbn)
 .option reltol=1e-5
 
 * With one tone at 1.00 GHz every real product lies on a 1 GHz multiple, so the

@@ -39,12 +39,17 @@ def dummy_units(prefix, emitters, collectors):
             for side, collector in zip("lr", collectors)]
 
 
-def degenerated_units(prefix, count, collector, base, emitter):
+def resistor_units(prefix, count, collector, base, emitter, size):
+    """Unit npn13G2 each over its own rppd to the shared emitter node."""
     lines = []
     for k in range(1, count + 1):
-        lines += [f"x{prefix}_{k} {collector} {base} {prefix}_{k} GND npn13G2 Nx=1",
-                  f"xr{prefix}_{k} {prefix}_{k} {emitter} GND rppd {CENTRE_EMITTER_RESISTOR}"]
+        lines += unit_over_resistor(f"{prefix}_{k}", collector, base, emitter, size)
     return lines
+
+
+def unit_over_resistor(name, collector, base, emitter, size):
+    return [f"xq{name} {collector} {base} {name} GND npn13G2 Nx=1",
+            f"xr{name} {name} {emitter} GND rppd {size}"]
 
 
 def triplet():
@@ -58,8 +63,8 @@ def triplet():
         "* its equiripple point was found with while the extra units cut its offset.",
         "",
         "* centre pair",
-        *degenerated_units("qc1", CENTRE_UNITS, "CP", "IFP", "EC"),
-        *degenerated_units("qc2", CENTRE_UNITS, "CN", "IFN", "EC"),
+        *resistor_units("c1", CENTRE_UNITS, "CP", "IFP", "EC", CENTRE_EMITTER_RESISTOR),
+        *resistor_units("c2", CENTRE_UNITS, "CN", "IFN", "EC", CENTRE_EMITTER_RESISTOR),
         "",
         f"* Outer pairs of {big}:{OUTER_SMALL_UNITS} units (area ratio {AREA_RATIO}), wired so that pair A",
         "* is offset by +VT ln A and pair B by -VT ln A. The small side's emitter resistance",
@@ -102,38 +107,39 @@ def quad():
     return lines
 
 
-def tail_cell(name, collector, base, emitter_node, length):
-    return [f"xq{name} {collector} {base} {emitter_node} GND npn13G2 Nx=1",
-            f"xr{name} {emitter_node} GND GND rppd w=2u l={length}"]
+CENTRE_TAIL_RESISTOR = "w=2u l=4.59u"
+OUTER_TAIL_RESISTOR = "w=2u l=3.51u"
 
 
 def tails():
-    lines = header("tails", "EC EA EB RC RO GND")
+    lines = header("tails", "EC EA EB RC RO ROB GND")
     lines += [
         "* Each tail is a row of unit cells (npn13G2 over its own rppd) mirrored from identical",
-        "* diode-connected cells, so the ratio holds in both ranges at equal density.",
+        "* diode-connected cells, so the ratio holds at equal density.",
         f"* Centre: {CENTRE_TAIL_UNITS} cells at 0.40 mA, 0.25 V on 625 ohm. Outer: {OUTER_TAIL_UNITS} cells a tail at 0.51 mA",
         "* on 486 ohm, so each outer tail is 1.12 times the centre, a little under the equiripple",
         "* ratio for A = 28 (1.146), where the IM3 slope moves least over corners.",
         "",
         "* centre tail",
-        *tail_cell("c0", "RC", "RC", "ec0", "4.59u"),
+        *unit_over_resistor("c0", "RC", "RC", "GND", CENTRE_TAIL_RESISTOR),
     ]
     for k in range(1, CENTRE_TAIL_UNITS + 1):
-        lines += tail_cell(f"c{k}", "EC", "RC", f"ec{k}", "4.59u")
+        lines += unit_over_resistor(f"c{k}", "EC", "RC", "GND", CENTRE_TAIL_RESISTOR)
     lines += [
         "",
         "* outer tails",
         "* Both outer tails hang from one reference of two cells. The outer pairs are",
         "* cross-wired, so any difference between their tails reaches the output as an offset",
         "* current and so as LO leakage; one shared reference leaves only the spread of the",
-        "* tail cells themselves.",
-        *tail_cell("o0a", "RO", "RO", "eo0a", "3.51u"),
-        *tail_cell("o0b", "RO", "RO", "eo0b", "3.51u"),
+        "* tail cells themselves. The tail bases sit on their own line (ROB), which the range",
+        "* control joins to the reference or grounds, so the tails are off in the low-power",
+        "* range while the reference keeps its collector at a VBE.",
+        *unit_over_resistor("o0a", "RO", "RO", "GND", OUTER_TAIL_RESISTOR),
+        *unit_over_resistor("o0b", "RO", "RO", "GND", OUTER_TAIL_RESISTOR),
     ]
     for name, collector in (("a", "EA"), ("b", "EB")):
         for k in range(1, OUTER_TAIL_UNITS + 1):
-            lines += tail_cell(f"{name}{k}", collector, "RO", f"e{name}{k}", "3.51u")
+            lines += unit_over_resistor(f"{name}{k}", collector, "ROB", "GND", OUTER_TAIL_RESISTOR)
     lines += [
         "",
         "* layout dummies at the row ends, base and emitter on ground",

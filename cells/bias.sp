@@ -1,5 +1,5 @@
 * gadmix PTAT bias cell
-.subckt bias VCC ICEN IOA IOB IOAK IOBK VBN IFB LOB GND
+.subckt bias VCC ICEN IOA IOB IOK VBN IFB LOB GND
 
 * delta-VBE core
 xq1 base base GND GND npn13G2 Nx=1 ; one unit at 25 uA
@@ -33,30 +33,29 @@ xmn_vbn VBN VBN GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * outputs
 xmp_cen cen_mid pgate VCC VCC sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 16 units, 0.40 mA
 xmc_cen ICEN pcascode cen_mid VCC sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 16 units
-xmp_ioa ioa_mid pgate VCC VCC sg13_hv_pmos w=144u l=2u ng=16 as=30.2p ad=27.5p ps=171.7u pd=152.1u ; 14.4 units, 0.36 mA
-xmc_ioa IOA pcascode ioa_mid VCC sg13_hv_pmos w=72u l=1u ng=8 as=16.4p ad=13.7p ps=94.6u pd=75.0u ; 14.4 units
-xmp_iob iob_mid pgate VCC VCC sg13_hv_pmos w=144u l=2u ng=16 as=30.2p ad=27.5p ps=171.7u pd=152.1u ; 14.4 units, 0.36 mA
-xmc_iob IOB pcascode iob_mid VCC sg13_hv_pmos w=72u l=1u ng=8 as=16.4p ad=13.7p ps=94.6u pd=75.0u ; 14.4 units
-xmp_ioak ioak_mid pgate VCC VCC sg13_hv_pmos w=60u l=2u ng=6 as=13.6p ad=10.6p ps=75.4u pd=54.8u ; six units, 150 uA
-xmc_ioak IOAK pcascode ioak_mid VCC sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=5.3p ps=37.7u pd=27.4u ; six units
-xmp_iobk iobk_mid pgate VCC VCC sg13_hv_pmos w=60u l=2u ng=6 as=13.6p ad=10.6p ps=75.4u pd=54.8u ; six units, 150 uA
-xmc_iobk IOBK pcascode iobk_mid VCC sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=5.3p ps=37.7u pd=27.4u ; six units
+xmp_ioa ioa_mid pgate VCC VCC sg13_hv_pmos w=200u l=2u ng=20 as=41.8p ad=38.0p ps=233.4u pd=207.6u ; 20 units, 0.50 mA
+xmc_ioa IOA pcascode ioa_mid VCC sg13_hv_pmos w=100u l=1u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u ; 20 units
+xmp_iob iob_mid pgate VCC VCC sg13_hv_pmos w=200u l=2u ng=20 as=41.8p ad=38.0p ps=233.4u pd=207.6u ; 20 units, 0.50 mA
+xmc_iob IOB pcascode iob_mid VCC sg13_hv_pmos w=100u l=1u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u ; 20 units
+* The trickle holds the outer reference at a VBE in the low-power range, so its
+* collector never sits at 0 V; the tails themselves are off then.
+xmp_iok iok_mid pgate VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 0.8 unit, 20 uA
+xmc_iok IOK pcascode iok_mid VCC sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* lo and if bias levels
-* rshift adds VBE/rshift to the PTAT current in rlevel. The drop to IFB is then 1.3 VBE plus
-* a PTAT part, and their drifts cancel to a few mV over -40 to 85 C.
-xrlob VCC LOB GND rppd w=2u l=3.8u ; 0.53 kohm, 48 mV at 90 uA
-xrlevel LOB level GND rppd w=1u l=31.4u ; 8.15 kohm, sets IFB at VCC - 1.5 V
-xrshift level IFB GND rppd w=1u l=22.9u b=3 ; 25 kohm across the follower VBE
-xmc_level level ncascode level_mid GND sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the sink VDS near VBN, so the drop ignores VCC
-xmn_level level_mid VBN GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit, 50 uA
-xrfollower VCC follower GND rppd w=2u l=9u ; 1.2 kohm keeps the follower VCE within 0.8 to 1.2 V
-xqf_1 follower level IFB GND npn13G2 Nx=1 ; four units, 2 mV of emitter drop at 200 uA load
-xqf_2 follower level IFB GND npn13G2 Nx=1
-xqf_3 follower level IFB GND npn13G2 Nx=1
-xqf_4 follower level IFB GND npn13G2 Nx=1
-xmc_ifb IFB ncascode ifb_mid GND sg13_hv_nmos w=56u l=1u ng=14 as=11.8p ad=10.6p ps=69.92u pd=61.32u ; same density as xmc_level
-xmn_ifb ifb_mid VBN GND GND sg13_hv_nmos w=28u l=1u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u ; seven units, so 0 to 200 uA of load moves IFB less than 30 mV
+* lo bias level
+xrlob VCC LOB GND rppd w=2u l=3.8u ; 0.53 kohm, 53 mV at 100 uA
+xmc_lob LOB ncascode lob_mid GND sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; holds the sink VDS near VBN
+xmn_lob lob_mid VBN GND GND sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, 100 uA
+
+* if bias level
+* Two VBE above ground, from a diode stack, so the tail
+* collectors sit one VBE up at any supply and an off outer tail's collector, which floats
+* just under IFB, stays below 1.5 V. 16 units of PTAT current.
+xmp_ifb ifb_mid pgate VCC VCC sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 16 units, 0.40 mA
+xmc_ifb IFB pcascode ifb_mid VCC sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 16 units
+xqifb2 IFB IFB ifb_diode GND npn13G2 Nx=4 ; 100 uA a unit lifts the tail collectors 20 mV above the triplet density
+xqifb1 ifb_diode ifb_diode GND GND npn13G2 Nx=4
+xcifb IFB GND cap_cmim w=30u l=30u ; keeps the IF common mode quiet at 2 GHz
 
 * start-up
 * With no current, start sits at VCC and pulls both pgate and pcascode down. The PMOS
@@ -73,8 +72,7 @@ xcw_vbn VBN GND cparasitic c=20f
 xcw_icen ICEN GND cparasitic c=20f
 xcw_ioa IOA GND cparasitic c=20f
 xcw_iob IOB GND cparasitic c=20f
-xcw_ioak IOAK GND cparasitic c=20f
-xcw_iobk IOBK GND cparasitic c=20f
+xcw_iok IOK GND cparasitic c=20f
 xcw_ifb IFB GND cparasitic c=20f
 xcw_lob LOB GND cparasitic c=20f
 

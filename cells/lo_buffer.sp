@@ -15,22 +15,30 @@ xrfp FEP GND GND rppd w=2u l=18.25u
 xrfn FEN GND GND rppd w=2u l=18.25u
 
 * limiter pair
-* Two units a side. At the current peaks they reach high injection, which limits the
-* peak and keeps the on side above 0.3 V when hot.
+* Four units a side. When the LO starts, each side's dissipation falls by about
+* 0.6 mW, since the load takes the I^2 R that the balanced pair left in the devices, and
+* the units' 5 ns thermal settling moves the LO phase through the whole FFT window.
+* Spreading it over four units halves their temperature step and the phase drift that
+* follows, and keeps them clear of high injection at the current peaks.
 xqlp1 COLN FEP TAIL GND npn13G2 Nx=1
 xqlp2 COLN FEP TAIL GND npn13G2 Nx=1
+xqlp3 COLN FEP TAIL GND npn13G2 Nx=1
+xqlp4 COLN FEP TAIL GND npn13G2 Nx=1
 xqln1 COLP FEN TAIL GND npn13G2 Nx=1
 xqln2 COLP FEN TAIL GND npn13G2 Nx=1
+xqln3 COLP FEN TAIL GND npn13G2 Nx=1
+xqln4 COLP FEN TAIL GND npn13G2 Nx=1
 
 * limiter tail
 * The tail has a local reference instead of the shared VBN line. The tail drain carries
-* the LO at twice its frequency, and through the gate-drain capacitance it used to pump
-* VBN, whose weak diode then drifted for tens of ns and moved every sink on the line.
-* The local diode runs at 0.5 mA, so it settles within a nanosecond.
-* 4.4 kohm from VCC sets 0.5 mA through the diode at tt.
-xrtg VCC TG GND rppd w=2u l=34u
-* Diode of 10 units against 110 in the tail: 5.5 mA at tt.
-xmtg TG TG GND GND sg13_hv_nmos w=40u l=1u ng=10 as=7.72p ad=6.52p ps=48.72u pd=40.12u
+* the LO at twice its frequency and pumps charge into the gate through the gate-drain
+* capacitance. A 0.5 mA diode let the gate drift by 0.8 mV for a few ns after the LO
+* started, which moved the LO drive and the gain by 0.02 %; at 2 mA the drift is gone
+* within a nanosecond.
+* 1.1 kohm from VCC sets 2 mA through the diode at tt.
+xrtg VCC TG GND rppd w=8u l=34u
+* Diode of 40 units against 110 in the tail: 5.5 mA at tt.
+xmtg TG TG GND GND sg13_hv_nmos w=160u l=1u ng=40 as=30.3p ad=29.3p ps=191.5u pd=174.9u
 xmt TAIL TG GND GND sg13_hv_nmos w=440u l=1u ng=110 as=84.8p ad=83.6p ps=490.4u pd=481.8u
 * Holds the gate still against the tail's LO ripple.
 xctg TG GND cap_cmim w=20u l=20u
@@ -50,25 +58,39 @@ xrcm VCC CM GND rppd w=8u l=2.92u
 * frequency widens the limiter VCE range by about 0.1 V.
 xccm VCC CM cap_cmim w=30u l=30u
 
-* level shifters
-* With the sinks off, the 2.65 kohm shifter and the 4.7 kohm pull-up put the quad bases
-* at VCC - 0.5 V, and the 200 uA sinks lower them to VCC - 0.9 V. The pull-up holds the
-* quad bases above the limiter collectors, which must sit low for the cold corner, and
-* still passes two thirds of the static limiter swing to the quad.
-xrsp COLP QBP GND rppd w=2u l=20.18u
-xrsn COLN QBN GND rppd w=2u l=20.18u
-xrup VCC QBP GND rppd w=1u l=17.91u
-xrun VCC QBN GND rppd w=1u l=17.91u
-* 1.9 pF, large against the 150 fF or so at each quad base
-xcsp QBP COLP cap_cmim w=36u l=36u
-xcsn QBN COLN cap_cmim w=36u l=36u
-* Four units of the VLS reference, 200 uA in the linear range. Each sink is cascoded
-* from the IF bias level, a quiet low-impedance node, so that the LO on the quad bases
-* does not reach the VLS line and, through the range switch, VBN.
-xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* quad-base level
+* The quad bases take the LO from the limiter through cmim, and their DC level from a
+* divider between the limiter collector, VCC and a ground-referenced 3 VBE node. The
+* level moves at about 0.6 of the supply slope and with VBE, which splits the
+* output-to-tail voltage between quad and triplet at every supply and temperature. The
+* limiter's share (a quarter) lets a static LO steer the quad. The 0.6 kohm source with
+* 1.3 pF settles in about 4 ns after the LO starts.
+xcsp QBP COLP cap_cmim w=28u l=28u
+xcsn QBN COLN cap_cmim w=28u l=28u
+xrsp COLP QBP GND rppd w=2u l=18.2u
+xrsn COLN QBN GND rppd w=2u l=18.2u
+xrup VCC QBP GND rppd w=2u l=13.0u
+xrun VCC QBN GND rppd w=2u l=13.0u
+xrdp QBP BASE3 GND rppd w=2u l=11.4u
+xrdn QBN BASE3 GND rppd w=2u l=11.4u
+
+* 3 VBE node
+* Carries both dividers' current, about 0.15 mA in the linear range and 0.5 mA in the
+* low-power range; the LO on the two sides cancels here.
+xqd3 BASE3 BASE3 base2 GND npn13G2 Nx=8
+xqd2 base2 base2 base1 GND npn13G2 Nx=8
+xqd1 base1 base1 GND GND npn13G2 Nx=8
+xcd BASE3 GND cap_cmim w=20u l=20u
+
+* linear-range sinks
+* Ten units of the VLS reference, 0.5 mA in the linear range, lower the quad bases by
+* about 0.3 V. Each sink is cascoded from the IF bias level, a quiet low-impedance node,
+* so that the LO on the quad bases does not reach the VLS line and, through the range
+* switch, VBN.
+xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=40u l=1u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
+xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=40u l=1u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
+xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=40u l=0.5u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
+xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=40u l=0.5u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
 
 * wire loads
 xcw_qbp QBP GND cparasitic c=20f

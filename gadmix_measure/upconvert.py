@@ -2,7 +2,7 @@
 
 from .common import main_guard, parser, run_folder
 from .raw import read_plot
-from .spectrum import tone_powers
+from .spectrum import differential, tone_amplitudes, tone_powers
 from .twotone import WINDOW_LENGTH, WINDOW_START
 
 RANGES = ("linear", "lowpower")
@@ -25,11 +25,26 @@ def upconvert_figures(plots, pin, lo, if_tone, floor_bins, positive="v(outp)", n
     return result
 
 
+def lo_swing_figures(plots, lo, positive, negative):
+    """Peak differential LO amplitude at the quad bases in each range, and the smaller of the two."""
+    result = {}
+    for name in RANGES:
+        plot = plots[name]
+        amplitude = tone_amplitudes(plot.scale, differential(plot, positive, negative), [lo],
+                                    WINDOW_START, WINDOW_LENGTH, label=str(plot.path))[lo]
+        result[f"lo_swing_{name}_v"] = amplitude
+    result["lo_swing_min_v"] = min(result[f"lo_swing_{name}_v"] for name in RANGES)
+    return result
+
+
 def figures(arguments):
     folder = run_folder(arguments.dir)
     plots = {name: read_plot(folder / f"upconvert_{name}.raw") for name in RANGES}
-    return upconvert_figures(plots, arguments.pin, arguments.lo_ghz * 1e9, arguments.if_ghz * 1e9,
-                             [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn)
+    result = upconvert_figures(plots, arguments.pin, arguments.lo_ghz * 1e9, arguments.if_ghz * 1e9,
+                               [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn)
+    if arguments.lo_nodes:
+        result.update(lo_swing_figures(plots, arguments.lo_ghz * 1e9, *arguments.lo_nodes))
+    return result
 
 
 def main():
@@ -41,6 +56,8 @@ def main():
                          help="output bins that hold no real product of one IF tone")
     command.add_argument("--outp", default="v(outp)")
     command.add_argument("--outn", default="v(outn)")
+    command.add_argument("--lo-nodes", nargs=2, metavar=("POSITIVE", "NEGATIVE"),
+                         help="quad-base vectors whose LO swing is also printed")
     arguments = command.parse_args()
     main_guard("upconvert", lambda: figures(arguments))
 

@@ -1,8 +1,9 @@
+import numpy as np
 import pytest
 
 from gadmix_measure.common import MeasureError
 from gadmix_measure.leakage import leakage_figures
-from gadmix_measure.upconvert import upconvert_figures
+from gadmix_measure.upconvert import lo_swing_figures, upconvert_figures
 
 
 def output_plot(tools, components, stop, seed=1, name="run.raw"):
@@ -68,3 +69,24 @@ def test_upconvert_command_fails_on_missing_file(tools, tmp_path):
     result = tools.figures(done.stdout)
     assert result["gain_min_db"] == pytest.approx(4.0, abs=0.01)
     assert result["floor_dbm"] < -150
+
+
+def quad_base_plot(tools, amplitude, stop, seed):
+    time = tools.uneven_time(stop, seed=seed)
+    swing = amplitude * np.cos(2 * np.pi * 13e9 * time + 0.4)
+    return tools.make_plot(["time", "v(qbp)", "v(qbn)"], [time, 2.4 + swing / 2, 2.4 - swing / 2])
+
+
+def test_lo_swing_is_the_smaller_range(tools):
+    for linear, lowpower in ((0.42, 0.37), (0.37, 0.42)):
+        plots = {"linear": quad_base_plot(tools, linear, 12e-9, 1),
+                 "lowpower": quad_base_plot(tools, lowpower, 12e-9, 2)}
+        result = lo_swing_figures(plots, 13e9, "v(qbp)", "v(qbn)")
+        assert result["lo_swing_min_v"] == pytest.approx(0.37, rel=1e-3)
+        assert result["lo_swing_linear_v"] == pytest.approx(linear, rel=1e-3)
+
+
+def test_lo_swing_needs_its_vectors(tools):
+    plots = {name: output_plot(tools, {13e9: (-41.0, 0.3)}, 12e-9) for name in ("linear", "lowpower")}
+    with pytest.raises(MeasureError, match="qbp"):
+        lo_swing_figures(plots, 13e9, "v(qbp)", "v(qbn)")
