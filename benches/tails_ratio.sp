@@ -1,13 +1,15 @@
 gadmix tails alone, outer-to-centre tail ratio
-* The references take the bias cell's currents at tt from ideal sources, and the tail
-* collectors are held where the triplet's emitters hold them.
+* The references take the bias cell's currents at tt from ideal sources, the outer tail
+* bases sit on their reference (linear range) and the tail collectors are held where
+* the triplet's emitters hold them.
 .param centre_reference=0.40m outer_reference=1.02m
 
 vcc vcc 0 {vdd}
 irc vcc rc {centre_reference}
 iro vcc ro {outer_reference}
+vrob ro rob 0
 
-xdut ec ea eb rc ro 0 tails
+xdut ec ea eb rc ro rob 0 tails
 
 vec vhold ec 0
 vea vhold ea 0
