@@ -1,7 +1,7 @@
 gadmix quad alone, 1.00 GHz emitter current up-converted by a 13 GHz base drive
 * The emitter sources stand in for the triplet: 10 mA a side, 1 mA of IF, and the triplet's
 * collector capacitance (0.56 pF a side on the schematic). The bases swing 0.22 V a side
-* through the limiter's 80 ohm at the level that the LO buffer gives them, VCC - 0.92 V.
+* around VCC - 0.92 V through the limiter's 80 ohm loads, near what the LO buffer gives them.
 .param idc=10m iif=1m lo_amp=0.22 base_level={vdd - 0.92}
 
 vcc vcc 0 {vdd}
