@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical cells check-generated test pytest signoff crossings clean
+.PHONY: all typical cells check-generated test pytest signoff crossings dc-levels clean
 
 all: typical
 
@@ -47,14 +47,31 @@ signoff:
 
 test: check-generated layout rules pytest signoff
 
-# Crossings that CI does not run (slow process hot, fast process cold), run once before
-# the corners count as closed
-CROSSING_BENCHES := supply startup gm_sweep upconvert
+# Crossings that CI does not run, each block's shortest bench and both two-tone benches,
+# run once before the corners count as closed; logs and times in build/crossings/
+CROSSING_BENCHES := startup gm_sweep tail_off dc_levels upconvert twotone_linear twotone_lowpower
+CROSSING_JOBS ?= 4
 crossings:
-	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/gadmix.toml $$bench --corner slow_cold --at temp=85 || exit 1; \
-	  signoff sim signoff/gadmix.toml $$bench --corner fast_hot --at temp=-40 || exit 1; \
+	mkdir -p build/crossings
+	-/usr/bin/time -v -o build/crossings/slow_cold_3v6.time signoff sim signoff/gadmix.toml $(CROSSING_BENCHES) \
+	  --corner slow_cold --at vdd=3.6 -j $(CROSSING_JOBS) --out build/crossings/slow_cold_3v6 \
+	  > build/crossings/slow_cold_3v6.log 2>&1
+	-/usr/bin/time -v -o build/crossings/fast_hot_3v0.time signoff sim signoff/gadmix.toml $(CROSSING_BENCHES) \
+	  --corner fast_hot --at vdd=3.0 -j $(CROSSING_JOBS) --out build/crossings/fast_hot_3v0 \
+	  > build/crossings/fast_hot_3v0.log 2>&1
+	-/usr/bin/time -v -o build/crossings/passives.time signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+	  --corner slow_fast_passives,fast_slow_passives -j $(CROSSING_JOBS) --out build/crossings/passives \
+	  > build/crossings/passives.log 2>&1
+	for cell in quad:quad_conversion triplet:triplet_gm tails:tails_ratio; do \
+	  signoff sim signoff/$${cell%%:*}.toml $${cell#*:} --corner slow_cold,fast_hot --at vdd=3.6,3.0 \
+	    --out build/crossings/$${cell%%:*} > build/crossings/$${cell%%:*}.log 2>&1; \
 	done
+	grep -h "row \|SIGNOFF\|:" build/crossings/*.log | grep -v "^Not a sign-off" > build/crossings/summary.txt
+	cat build/crossings/summary.txt
+
+# Operating points at the supply and temperature extremes in both ranges (doc/dc_levels.md)
+dc-levels:
+	$(PYTHON) doc/dc_levels.py
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ xdut vcc 0 ifp ifn lop lon outp outn range gadmix
 rload outp outn 100
 
 .include npn_nodes.inc
-.save v(xdut.qbp) v(xdut.rob) v(xdut.ro)
+.save v(xdut.qbp) v(xdut.ro)
 
 .control
 set filetype=binary

@@ -61,21 +61,21 @@ xccm VCC CM cap_cmim w=30u l=30u
 * quad-base level
 * The quad bases take the LO from the limiter through cmim, and their DC level from a
 * divider between the limiter collector, VCC and a ground-referenced 3 VBE node. The
-* level moves at about 0.6 of the supply slope and with VBE, which splits the
+* level moves at about half the supply slope and with VBE, which splits the
 * output-to-tail voltage between quad and triplet at every supply and temperature. The
-* limiter's share (a quarter) lets a static LO steer the quad. The 0.6 kohm source with
-* 1.3 pF settles in about 4 ns after the LO starts.
+* limiter's share (a quarter) lets a static LO steer the quad. The 0.56 kohm source and
+* 1.3 pF give a time constant under a nanosecond.
 xcsp QBP COLP cap_cmim w=28u l=28u
 xcsn QBN COLN cap_cmim w=28u l=28u
 xrsp COLP QBP GND rppd w=2u l=18.2u
 xrsn COLN QBN GND rppd w=2u l=18.2u
 xrup VCC QBP GND rppd w=2u l=13.0u
 xrun VCC QBN GND rppd w=2u l=13.0u
-xrdp QBP BASE3 GND rppd w=2u l=11.4u
-xrdn QBN BASE3 GND rppd w=2u l=11.4u
+xrdp QBP BASE3 GND rppd w=2u l=9.5u
+xrdn QBN BASE3 GND rppd w=2u l=9.5u
 
 * 3 VBE node
-* Carries both dividers' current, about 0.15 mA in the linear range and 0.5 mA in the
+* Carries both dividers' current, about 0.4 mA in the linear range and 0.55 mA in the
 * low-power range; the LO on the two sides cancels here.
 xqd3 BASE3 BASE3 base2 GND npn13G2 Nx=8
 xqd2 base2 base2 base1 GND npn13G2 Nx=8
@@ -83,14 +83,14 @@ xqd1 base1 base1 GND GND npn13G2 Nx=8
 xcd BASE3 GND cap_cmim w=20u l=20u
 
 * linear-range sinks
-* Ten units of the VLS reference, 0.5 mA in the linear range, lower the quad bases by
-* about 0.3 V. Each sink is cascoded from the IF bias level, a quiet low-impedance node,
+* Six units of the VLS reference, 0.3 mA in the linear range, lower the quad bases by
+* about 0.17 V. Each sink is cascoded from the IF bias level, a quiet low-impedance node,
 * so that the LO on the quad bases does not reach the VLS line and, through the range
 * switch, VBN.
-xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=40u l=1u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
-xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=40u l=1u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
-xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=40u l=0.5u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
-xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=40u l=0.5u ng=10 as=9.3p ad=8.1p ps=52.3u pd=44.7u
+xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=24u l=1u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
+xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=24u l=1u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
+xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=24u l=0.5u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
+xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=24u l=0.5u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
 
 * wire loads
 xcw_qbp QBP GND cparasitic c=20f

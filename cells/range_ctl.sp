@@ -1,5 +1,5 @@
 * gadmix range control
-.subckt range_ctl VCC RANGE VBN VLS IOA IOB RO ROB GND
+.subckt range_ctl VCC RANGE VBN VLS IOA IOB RO GND
 
 * input buffer
 * Two inverters: LP is high in the low-power range, LIN is high in the linear range.
@@ -12,19 +12,12 @@ xinv2n LIN LP GND GND sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * outer reference current
 * The main outer current is steered, never left open: in the low-power range it is dumped
 * to ground, so the bias cell's outputs stay in saturation and the range change settles at
-* the speed of the mirrors, not of a recovering cascode.
-* 10 um switches drop under 10 mV at 0.5 mA with 2.3 V of gate drive.
+* the speed of the mirrors, not of a recovering cascode. The switches drop 0.1 to 0.25 V
+* at 0.5 mA, which the bias cell's cascoded outputs absorb.
 xsa IOA LIN RO GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xda IOA LP GND GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsb IOB LIN RO GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xdb IOB LP GND GND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* outer tail base line
-* The tails are cut on their base line, so the reference keeps its trickle and its
-* collector stays a VBE above ground in both ranges. The series switch carries the base
-* current of 28 tail cells, about 30 uA, for a few mV, the same for both tails.
-xsbase RO LIN ROB GND sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xdbase ROB LP GND GND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * level-shifter sink gate
 * VLS follows VBN in the linear range and is held at ground in the low-power range.
@@ -34,5 +27,4 @@ xdl VLS LP GND GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * control wiring
 xcw_lin LIN GND cparasitic c=20f
 xcw_lp LP GND cparasitic c=20f
-xcw_rob ROB GND cparasitic c=20f
 .ends range_ctl

@@ -11,7 +11,7 @@ CONDITIONS = [
     ("slow_cold", 3.0, -40), ("slow_cold", 3.6, -40), ("slow_cold", 3.0, 85), ("slow_cold", 3.6, 85),
     ("fast_hot", 3.0, -40), ("fast_hot", 3.6, -40), ("fast_hot", 3.0, 85), ("fast_hot", 3.6, 85),
 ]
-COLUMNS = ["ifb", "ec", "ea", "cp", "qbp", "outp", "ro", "rob", "vce_min", "vce_max"]
+COLUMNS = ["ifb", "ec", "ea", "cp", "qbp", "outp", "ro", "vce_min", "vce_max"]
 
 
 def run(corner, vdd, temp):

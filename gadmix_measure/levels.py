@@ -15,7 +15,6 @@ NODES = {
     "qbp": "v(xdut.qbp)",
     "outp": "v(outp)",
     "ro": "v(xdut.ro)",
-    "rob": "v(xdut.rob)",
 }
 
 
