@@ -6,8 +6,8 @@ gadmix triplet DC transfer, both ranges
 vcc vcc 0 {vdd}
 vrange range 0 {range_v}
 xbias vcc rc ioa iob ro vbn ifb lob 0 bias
-xrange vcc range vbn vls ioa iob ro 0 range_ctl
-xtails ec ea eb rc ro ro 0 tails
+xrange vcc range vbn vls ioa iob ro rob ea eb 0 range_ctl
+xtails ec ea eb rc ro rob 0 tails
 xtriplet cp cn ifp ifn ec ea eb 0 triplet
 
 * the LO bias feeds only the follower base currents in the mixer

@@ -6,8 +6,8 @@ vcc vcc 0 {vdd}
 vlinear linear 0 {vdd}
 
 xbias1 vcc rc1 ioa1 iob1 ro1 vbn1 ifb1 lob1 0 bias
-xrange1 vcc linear vbn1 vls1 ioa1 iob1 ro1 0 range_ctl
-xtails1 ec1 ea_tail1 eb_tail1 rc1 ro1 ro1 0 tails
+xrange1 vcc linear vbn1 vls1 ioa1 iob1 ro1 rob1 ea_tail1 eb_tail1 0 range_ctl
+xtails1 ec1 ea_tail1 eb_tail1 rc1 ro1 rob1 0 tails
 xtriplet1 cp cn ifp1 ifn1 ec1 ea1 eb1 0 triplet
 xifterm1 ifp1 ifn1 ifb1 0 if_term
 rlob1 lob1 0 100k
@@ -15,8 +15,8 @@ vea1 ea1 ea_tail1 0
 veb1 eb1 eb_tail1 0
 
 xbias2 vcc rc2 ioa2 iob2 ro2 vbn2 ifb2 lob2 0 bias
-xrange2 vcc 0 vbn2 vls2 ioa2 iob2 ro2 0 range_ctl
-xtails2 ec2 ea_tail2 eb_tail2 rc2 ro2 ro2 0 tails
+xrange2 vcc 0 vbn2 vls2 ioa2 iob2 ro2 rob2 ea_tail2 eb_tail2 0 range_ctl
+xtails2 ec2 ea_tail2 eb_tail2 rc2 ro2 rob2 0 tails
 xtriplet2 cp cn ifp2 ifn2 ec2 ea2 eb2 0 triplet
 xifterm2 ifp2 ifn2 ifb2 0 if_term
 rlob2 lob2 0 100k

@@ -131,8 +131,8 @@ def tails():
         "* Both outer tails hang from one reference of two cells. The outer pairs are",
         "* cross-wired, so any difference between their tails reaches the output as an offset",
         "* current and so as LO leakage; one shared reference leaves only the spread of the",
-        "* tail cells themselves. The tail bases have a port of their own (ROB), which the top",
-        "* level ties to the reference.",
+        "* tail cells themselves. The tail bases sit on their own line (ROB), which the range",
+        "* control joins to the reference or grounds.",
         *unit_over_resistor("o0a", "RO", "RO", "GND", OUTER_TAIL_RESISTOR),
         *unit_over_resistor("o0b", "RO", "RO", "GND", OUTER_TAIL_RESISTOR),
     ]

@@ -37,12 +37,10 @@ xmp_ioa ioa_mid pgate VCC VCC sg13_hv_pmos w=200u l=2u ng=20 as=41.8p ad=38.0p p
 xmc_ioa IOA pcascode ioa_mid VCC sg13_hv_pmos w=100u l=1u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u ; 20 units
 xmp_iob iob_mid pgate VCC VCC sg13_hv_pmos w=200u l=2u ng=20 as=41.8p ad=38.0p ps=233.4u pd=207.6u ; 20 units, 0.50 mA
 xmc_iob IOB pcascode iob_mid VCC sg13_hv_pmos w=100u l=1u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u ; 20 units
-* The trickle holds the outer reference at a VBE in the low-power range, so no reference
-* collector sits at 0 V, and it gives the off outer tails a defined 0.3 % of their current.
-* With no current at all their collectors floated on pA leakage and, after a cold start in
-* the low-power range, stayed above VCE 1.5 V for tens of microseconds.
-xmp_iok iok_mid pgate VCC VCC sg13_hv_pmos w=1.2u l=2u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u ; 0.12 unit, 3 uA
-xmc_iok IOK pcascode iok_mid VCC sg13_hv_pmos w=0.6u l=1u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* The trickle holds the outer reference at a VBE in the low-power range, so its
+* collector never sits at 0 V; the tails themselves are off then.
+xmp_iok iok_mid pgate VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 0.8 unit, 20 uA
+xmc_iok IOK pcascode iok_mid VCC sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * lo bias level
 xrlob VCC LOB GND rppd w=2u l=15.1u ; 2 kohm, a PTAT 0.2 V that lowers the limiter emitters most when hot, where their VBE is smallest

@@ -4,14 +4,12 @@
 * bias and range control
 * The reference trickle goes straight to the shared outer reference, behind the range switches.
 xbias VCC RC IOA IOB RO VBN IFB LOB GND bias
-xrange VCC RANGE VBN VLS IOA IOB RO GND range_ctl
+xrange VCC RANGE VBN VLS IOA IOB RO ROB EA EB GND range_ctl
 
 * IF transconductor
 xifterm IFP IFN IFB GND if_term
 xtriplet CP CN IFP IFN EC EA EB GND triplet
-* The outer tail bases share the reference line; with the main reference current
-* dumped, the trickle leaves each outer tail at 0.3 % of its linear-range current.
-xtails EC EA EB RC RO RO GND tails
+xtails EC EA EB RC RO ROB GND tails
 
 * LO path and switching quad
 xlo VCC LOP LON LOB IFB VLS QBP QBN GND lo_buffer

@@ -127,3 +127,57 @@ separation check, in which the coincident edges of a shape and its wide copy shi
 The check now runs unshielded, and the test case stays in tests/test_layout_rules.py. Note that
 the kit's KLayout deck builds M2.f the same way and also passes that pair, while it reports the
 same gap beside a narrow line, so the project's own script is the only check of two wide lines.
+
+## Quad bases that a static LO could not steer
+A first version of the low-power level shifter fed the quad bases only through cmim from the
+limiter, with their DC level from a divider between VCC and a 3 VBE node. The range-step bench
+then read -87 dBm at 1 GHz in the steady linear run and failed its -80 dBm floor, because a
+static LO no longer reached the quad (the case of the plan's review, DR-3). A resistor from each
+limiter collector now carries a quarter of the divider's conductance, which gives the static
+limiter swing enough weight to steer the quad.
+
+## Gain drift after the LO starts, electrical part
+Lowering the quad-base source from 1.7 kohm on 1.9 pF to 0.6 kohm on 1.3 pF left the
+upconvert floor at -107.6 dBm at tt, so the level shifter was not the cause. Scratch runs of the
+linear upconvert deck (schematic, tt) with per-nanosecond averages of the bias nodes and of the
+14 GHz tone's amplitude and phase found it instead. The limiter tail's drain carries the LO at
+twice its frequency and pumps charge into the tail gate through the gate-drain capacitance.
+The 0.5 mA gate diode let the gate settle 0.8 mV over about a nanosecond, which moved the LO
+drive and the 14 GHz amplitude by 160 ppm between 2 and 3 ns. With self-heating switched off in
+every npn13G2, the floor was -120.9 dBm. Holding the gate with an ideal source took it to
+-150.5 dBm, and so did cascoding the tail (-143.9 dBm) or running the gate diode at 2 mA
+(-142.8 dBm). A six-fold larger gate capacitor made it worse, because the pumped shift is set by
+the diode's impedance, not by the capacitor. The diode now runs at 2 mA.
+
+## Gain drift after the LO starts, self-heating part
+With the electrical drift gone, self-heating still leaves the floor at -109.0 dBm at tt
+(schematic), against -142.8 dBm with self-heating off in the same netlist. The 14 GHz tone's
+phase drifts by 490 urad between the 2 to 3 ns window and the end of the run, with the units'
+5 ns thermal time constant. Two stages change their dissipation when the LO starts. The
+limiter hands about 0.6 mW a side to its loads once it switches (the I^2 R that the balanced
+pair left in its devices), and the quad's common emitters ride the LO peaks, which lowers the
+quad's VCE by about 0.1 V. Switching self-heating off in the LO buffer alone gave -116.2 dBm,
+in the quad alone -107.3 dBm. Four limiter units a side instead of two halve the limiter's
+temperature step and gave -112.7 dBm. With the drawn cells' extraction the tt floor reads
+-115.3 dBm. The row stays open, with these three attempts recorded in the pending list.
+
+## Limiter below 0.3 V when hot
+With four limiter units a side the current peaks no longer reach high injection, and the
+limiter's on side fell to VCE 0.267 V at fast_hot in the linear two-tone run. The LO bias now
+sits a PTAT 0.2 V below VCC (2 kohm from VCC carrying 100 uA), which lowers the limiter emitters
+most when hot, where their VBE is smallest.
+
+## Off outer tails that floated
+With the outer tails cut to zero current in the low-power range, their collectors floated on
+pA leakage just under the IF bias. An independent review of the scheme showed that a cold
+power-up in the low-power range left them above VCE 1.5 V for tens of microseconds, and that
+the operating point itself moved by 0.9 V with the simulator's leakage options. The tails
+now share the reference line, and a 3 uA trickle into the reference holds each outer tail at
+0.3 % of its linear-range current (project row outer_tails_off, at most 1 %), which pins their
+collectors about a VBE under the IF bias.
+
+## KLU's lost operating point at 3.0 V and 85 C
+The full mixer at ff, 3.0 V, 85 C found no linear-range operating point under KLU (gmin and
+source stepping failed, singular matrix at a tail emitter), while the default solver found it.
+0.1 nS across every junction (`gmin=1e-10`) mends it and is now in the sign-off options; at
+1 V it adds 100 pA to each junction. All 20 LO-leakage mismatch samples at fast_hot then ran.
