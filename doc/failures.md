@@ -171,13 +171,16 @@ most when hot, where their VBE is smallest.
 With the outer tails cut to zero current in the low-power range, their collectors floated on
 pA leakage just under the IF bias. An independent review of the scheme showed that a cold
 power-up in the low-power range left them above VCE 1.5 V for tens of microseconds, and that
-the operating point itself moved by 0.9 V with the simulator's leakage options. The tails
-now share the reference line, and a 3 uA trickle into the reference holds each outer tail at
-0.3 % of its linear-range current (project row outer_tails_off, at most 1 %), which pins their
-collectors about a VBE under the IF bias.
+the operating point itself moved by 0.9 V with the simulator's leakage options. A first fix
+joined the tail bases to the reference and let a 3 uA trickle hold each outer tail at 0.3 %,
+but the reference diode at a few uA is a slow node, and the low-power floor of the upconvert
+bench rose from -124 to -100 dBm at tt. The tails are now cut on a grounded base line again,
+and a long sg13_hv sink from VBN takes about 1 uA out of each outer tail node in both ranges
+(0.014 % of the linear tail current), which pins the off tails' collectors about a VBE under
+the IF bias.
 
 ## KLU's lost operating point at 3.0 V and 85 C
 The full mixer at ff, 3.0 V, 85 C found no linear-range operating point under KLU (gmin and
 source stepping failed, singular matrix at a tail emitter), while the default solver found it.
 0.1 nS across every junction (`gmin=1e-10`) mends it and is now in the sign-off options; at
-1 V it adds 100 pA to each junction. All 20 LO-leakage mismatch samples at fast_hot then ran.
+1 V it adds 100 pA to each junction.
