@@ -38,9 +38,9 @@ yet been run at every corner, the row says so and the open item stands in ``sign
      - Switched-off outer tails float out of the VCE window, and a grounded-base reference sits
        at 0 V.
      - serious
-     - Outer tails drop to a keep-alive current in the low-power range, so every npn13G2
-       carries current in both ranges. At 10 % the outer tail cells still reached 1.61 V at
-       fast_hot, so the keep-alive is 30 % and the IF bias sits at VCC - 1.5 V.
+     - The first fix, a keep-alive current in the outer tails, departed from the
+       specification and was replaced by FC-2 and FC-9 below: the outer tails are off, the
+       reference collector stays at a VBE, and the IF bias is ground-referenced.
      - ``twotone_lowpower.vce_min_v`` and ``vce_max_v``
    * - DR-5
      - LO leakage misses -32 dBm with the planned sizes under the kit's 10 % area sigma.
@@ -52,9 +52,10 @@ yet been run at every corner, the row says so and the open item stands in ``sign
      - The output drop falls by 0.6 V in the low-power range, which the limiter collectors
        cannot follow, and a fixed quad base lifts the quad above 1.5 V when cold.
      - serious
-     - The level shifter carries a PTAT current only in the linear range, lowering the quad
-       bases by 0.4 V.
-     - two-tone VCE figures; ``range_step``
+     - A linear-range PTAT sink lowers the quad bases. Since FC-9 the quad-base level comes
+       from a divider between the limiter collector, VCC and a 3 VBE node, so it follows
+       about half the supply.
+     - two-tone VCE figures; ``range_step``; ``doc/dc_levels.md``
    * - DR-7
      - Npn13G2 sinks under the followers and the limiter see 1.5 to 2.4 V.
      - moderate
@@ -65,8 +66,9 @@ yet been run at every corner, the row says so and the open item stands in ``sign
      - Layout dummies tied to ground read VCE = 0 V and are missing from the schematic for LVS.
      - moderate
      - Dummies tied base and emitter to the array's emitter node and collector to its collector
-       node, in the schematic from the drawing on. The arrays are not drawn yet.
-     - two-tone VCE figures on the extracted netlist (comes with the layout)
+       node, two a row, in the schematic (``dummy_units`` in ``cells/arrays.py``) and in the
+       drawn quad, triplet and tails.
+     - two-tone VCE figures on the extracted netlists; LVS of each drawn cell
    * - DR-9
      - The plan took VBE's slope as -1.5 mV/K, the kit's is about -1 mV/K.
      - moderate
@@ -108,3 +110,162 @@ yet been run at every corner, the row says so and the open item stands in ``sign
      - Each range's final gain comes from a run that starts in that range, and the bench fails
        when the step record ends outside 0.5 dB of it.
      - ``range_step.settle_ns``
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as it landed, from its netlists, its CI run and checks of the
+reviewer's own on the same netlists. The fixes below were then made and the figures that cover
+them are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - FC-1
+     - The LO-leakage rows drew their 20 samples at tt alone, and 6 of 20 samples at fast_hot
+       found no operating point under KLU.
+     - serious
+     - Both rows name the three corners. The low-power rework removed the nodes that KLU lost,
+       and ``gmin=1e-10`` in the sign-off options mended the one operating point still lost
+       (linear range, ff, 3.0 V, 85 C). No sample is dropped.
+     - ``lo_leakage``, 20 samples at each corner
+   * - FC-2
+     - The low-power range kept both outer tails at 30 %, so it was not the specified circuit.
+     - serious
+     - The outer tails are cut on their base line by sg13_hv switches in the range control, and
+       the main outer reference current is dumped to ground.
+     - ``tail_off.outer_lowpower_pct`` (at most 1 %) at every corner; ``twotone_lowpower``
+   * - FC-3
+     - The gain drifted after the LO started, so the fundamentals leaked into the IM3 bins and
+       rejected the fast_hot pairs.
+     - serious
+     - The quad-base level shifter turned out not to be the cause. The limiter tail gate,
+       pumped through its gate-drain capacitance, was: its diode now runs at 2 mA. What is left
+       is self-heating of the limiter and quad after the LO starts (``doc/failures.md``); four
+       limiter units a side halve the limiter's share. The row stays open.
+     - ``upconvert.floor_dbm`` at every corner (pending)
+   * - FC-4
+     - The IM3 slopes sat within 0.03 of the window's edges at slow_cold and fast_hot.
+     - serious
+     - Open at fast_hot. At tt and slow_cold both slopes now lie between 2.8 and 3.2. At
+       fast_hot the lower IM3 carries an electrothermal term (next row).
+     - ``twotone_linear`` slopes at every corner
+   * - FC-5
+     - Linear OIP3 at slow_cold had 0.7 dB of margin while the gain had 7.6 dB.
+     - moderate
+     - Not traded yet: the point was held while the low-power rework and the LO path changed,
+       and the fast_hot slope (FC-4, FC-7) comes first. ``temperature_law`` on the pending
+       list.
+     - ``twotone_linear`` at slow_cold
+   * - FC-6
+     - ``gm_sweep`` had no row, so CI never ran it.
+     - moderate
+     - Row ``triplet_gm`` on the linear-range transconductance at zero input; the curve and the
+       ideal one go to ``gm_curve.csv`` in each run folder.
+     - ``gm_sweep`` at every corner
+   * - FC-7
+     - The upper IM3 lay 5 dB under the lower at tt, which sets OIP3 by the worse side.
+     - moderate
+     - Diagnosed with leakage-cancelled runs (three phases of the 1.10 GHz tone): none of the
+       tail, reference, bias or IF-bias nodes moves the gap by more than 1.1 dB, while
+       self-heating switched off in the triplet alone closes it from 5.1 to 0.35 dB. The
+       units' 4.9 ns thermal time constant lags at the 100 MHz envelope and adds an
+       electrothermal IM3 term of about -108 dBm. On the current netlist the sides agree
+       within 0.1 dB at tt. Open at fast_hot, where they differ by 10 dB.
+     - both IM3 sides of ``twotone_linear``
+   * - FC-8
+     - ``benches/lo_buffer.sp`` stood outside the sign-off; two unit helpers in
+       ``cells/arrays.py``; separate RA and RB ports in the range control.
+     - minor
+     - The LO swing at the quad bases is a row of ``upconvert`` (``lo_swing``) and the deck is
+       gone; one helper (``unit_over_resistor``); one port RO.
+     - ``upconvert.lo_swing_min_v``; read
+   * - FC-9
+     - Turning the outer tails off breaks the VCE window three ways (reference at 0 V, off
+       tail collectors near 1.8 V, running centre pair near 1.66 V).
+     - serious
+     - The tails are cut on their own base line, so the diode reference keeps a 20 uA trickle
+       and a VBE. The IF bias is two diode VBE above ground. The quad-base level follows about
+       half the supply and the VBE. Levels at the four supply and temperature extremes in both
+       ranges are in ``doc/dc_levels.md``.
+     - two-tone VCE rows at every corner; ``make dc-levels``; ``make crossings``
+   * - FC-10
+     - The two IM3 slopes differed by 0.44 dB/dB at tt.
+     - serious
+     - At tt they now differ by 0.01 and at slow_cold by 0.005. Open at fast_hot (FC-7).
+     - ``twotone_linear`` slopes
+   * - FC-11
+     - A circuit fault planted in a drawn cell's schematic is never simulated.
+     - serious
+     - The model-moving fault will go into a block that stays schematic; it comes with the
+       model.
+     - pending (``fault_model``)
+   * - FC-12
+     - The own script for LU.b and the wide-line rules, and the specification's crossings.
+     - moderate
+     - ``layout/rules.py`` measures both rules on every drawn cell in ``make test``;
+       ``make crossings`` runs slow and cold at 3.6 V, fast and hot at 3.0 V and each process
+       against the opposite passives.
+     - ``make test``; ``make crossings`` (README)
+   * - FC-13
+     - CI grows past its 30-minute aim with 60 leakage samples and extracted netlists.
+     - moderate
+     - Timed: see the README's run times. No row or sample was cut.
+     - README
+
+Review of the low-power scheme
+------------------------------
+
+The new low-power scheme was reviewed before it was signed off, by working cases through the
+schematic at the four supply and temperature extremes in both ranges, the range change with a
+static LO and start-up from a dead supply, with short runs of the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - LP-1
+     - The limiter fell to VCE 0.26 to 0.29 V at ff, 3.6 V, 85 C, because its tail current
+       rises with VCC and its VBE falls when hot.
+     - serious
+     - The LO bias sits a PTAT 0.2 V below VCC, which lowers the limiter emitters most when
+       hot. A supply-independent tail reference, also proposed, is not done.
+     - two-tone VCE rows at fast_hot
+   * - LP-2
+     - With zero current the off tails' collectors float on pA leakage: after a cold start in
+       the low-power range they stayed above VCE 1.5 V for tens of microseconds, and the
+       operating point moved with the simulator's leakage options.
+     - serious
+     - A 1 uA sg13_hv keeper from VBN on each outer tail node (0.014 % of the tail current).
+       A trickle through the tails themselves was tried first and drifted after the LO
+       started.
+     - ``tail_off``; ``twotone_lowpower`` VCE rows; ``upconvert`` low-power floor
+   * - LP-3
+     - Range changes pull VBN down for up to 100 ns through the level-shifter sink gates and
+       the overlap of the two VLS switches.
+     - minor
+     - Not fixed: the gain is within 0.5 dB 1 to 4 ns after either edge at every corner, and
+       the start-up devices do not fire.
+     - ``range_step.settle_ns``
+   * - LP-4
+     - The series base-line switch's drop moved the outer-to-centre tail ratio by 2 % at
+       ss, 3.0 V, 85 C.
+     - minor
+     - The switch is four times wider (about 2 mV at 30 uA).
+     - ``tails_ratio`` (cell alone); ``gm_sweep``
+   * - LP-5
+     - A comment gave the reference switches' drop as under 10 mV; it is 0.1 to 0.25 V.
+     - minor
+     - Comment corrected; the bias cell's cascoded outputs absorb the drop.
+     - read
