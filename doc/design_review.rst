@@ -263,7 +263,8 @@ static LO and start-up from a dead supply, with short runs of the reviewer's own
        ss, 3.0 V, 85 C.
      - minor
      - The switch is four times wider (about 2 mV at 30 uA).
-     - ``tails_ratio`` (cell alone); ``gm_sweep``
+     - read; no bench isolates the switch's drop (``tails_ratio`` ties the base line to the
+       reference directly)
    * - LP-5
      - A comment gave the reference switches' drop as under 10 mV; it is 0.1 to 0.25 V.
      - minor

@@ -87,7 +87,7 @@ small'. Its static LO steered the quad hard at time zero, and KLU found no opera
 (gmin and source stepping both failed), while the default solver did. The static LO now ramps
 up over the first nanosecond from a zero operating point, the same point the other benches
 start from, and the bench settles in 2.4 ns at fast_hot. Six of 20 LO-leakage mismatch samples
-at fast_hot still fail to find an operating point; signoff runs those samples at tt only.
+at fast_hot still failed to find an operating point then (see KLU's lost operating points).
 
 ## Lost low-power operating point in one mismatch sample
 In the CI run, tt sample 3 of the LO-leakage bench stopped at its low-power operating point
@@ -179,8 +179,34 @@ and a long sg13_hv sink from VBN takes about 1 uA out of each outer tail node in
 (0.014 % of the linear tail current), which pins the off tails' collectors about a VBE under
 the IF bias.
 
-## KLU's lost operating point at 3.0 V and 85 C
+## KLU's lost operating points
 The full mixer at ff, 3.0 V, 85 C found no linear-range operating point under KLU (gmin and
-source stepping failed, singular matrix at a tail emitter), while the default solver found it.
-0.1 nS across every junction (`gmin=1e-10`) mends it and is now in the sign-off options; at
-1 V it adds 100 pA to each junction.
+source stepping failed, singular matrix at a tail emitter), while the default solver found it,
+and in the first full run two of the 60 leakage samples (tt sample 19, fast_hot sample 8) lost
+their low-power operating point. `gmin=1e-9` brought those back and lost tt sample 13 instead.
+Operating points of all 60 samples in both ranges were then run with three option sets:
+`rshunt=1e11 gmin=1e-9` converged in all 120, `rshunt=1e11 gmin=1e-10` and
+`rshunt=1e12 gmin=1e-9` each lost one. The first is in the sign-off options. At 1 V it adds
+1 nA across each junction and 10 pA from each node to ground.
+
+## Lower and upper IM3 apart: electrothermal IM3 in the triplet
+On the first cut the upper IM3 lay 5 dB under the lower at tt. Leakage-cancelled runs (each
+level three times, with the 1.10 GHz tone at 0, 120 and 240 degrees) tried large capacitors on
+the tail, reference, bias and IF-bias nodes, ideal tail currents and a held IF bias: none moved
+the gap by more than 1.1 dB. Switching self-heating off in the triplet alone closed it from 5.1
+to 0.35 dB. Each unit's thermal time constant (4.9 ns) lags at the 100 MHz envelope, so the
+units' temperature carries an envelope term with its own phase, which adds an IM3 term of
+about -108 dBm to one side and takes it from the other. On the current netlist the sides agree
+within 0.1 dB at tt and slow_cold, but at fast_hot and 3.6 V, where the triplet units sit near
+VCE 1.0 V and dissipate most, the lower side reads -98.0 dBm against -108.2 dBm and its slope
+falls to 2.29, so the pair is rejected. At fast_hot and 3.0 V (VCE near 0.7 V) it passes.
+Two fixes were tried in scratch runs. Every triplet unit at Nx = 4, with its emitter resistance
+made up in rppd so the design point holds, closed the gap at tt and slow_cold and left 2.3 dB
+at fast_hot, and the drawn triplet uses the kit's fixed Nx = 1 cell. A switched resistor from
+each quad base to the 3 VBE node in the linear range, to take supply off the triplet above
+3.3 V, lowered the triplet's VCE by only 0.07 V at fast_hot, because the 3 VBE node is a diode
+stack at 0.4 mA and rose with the added current. Lifting the IF bias by a PTAT 0.2 V in the
+linear range (a switched rppd under its diode stack) took the triplet from VCE 1.01 to 0.87 V
+at fast_hot, but the triplet's own linearity needs that VCE: the slopes left the window at
+every corner (3.50 and 3.06 at tt, 2.97 and 2.57 at fast_hot), and at fast_hot and 3.0 V
+OIP3 fell to +2.5 dBm with a VCE of 0.27 V. It was taken back. The row stays open.
