@@ -6,58 +6,145 @@ LO. It is a double-balanced Gilbert cell whose IF transconductor is a multi-tanh
 centre pair of equal emitters and two outer pairs with an emitter-area ratio of 28, offset by
 ±VT ln 28 so that their transconductance curves add up to a wider, flatter one. A range pin
 selects between the linear range, in which all three pairs run, and the low-power range, in
-which the outer tails drop to a keep-alive current of 30 % and only the centre pair carries the
-IF.
+which both outer tails are off and only the centre pair runs.
 Every transistor is an npn13G2 at 3.3 V, apart from the sg13_hv MOS of the bias cell, the range
 control and the LO buffer's sinks.
 
 ```
- LOP/LON ──[100R]── emitter followers ── CML limiter ── rppd level shifters ──► quad bases
+ LOP/LON ──[100R]── emitter followers ── CML limiter ── cmim + rppd divider ──► quad bases
  VCC ── rppd loads ── OUTP/OUTN ◄── switching quad ◄── triplet collectors
  IFP/IFN ──[100R]──► triplet: outer 140:5 | centre 48:48 | outer 5:140
                              tail 14 cells   16 cells     14 cells
                              (both outer tails from one shared reference)
- RANGE ── range_ctl ──► outer mirror references, level-shifter sinks
- PTAT bias cell with start-up ──► tail mirrors, IF and LO bias levels
+ RANGE ── range_ctl ──► outer reference current, outer tail base line, quad-base sinks
+ PTAT bias cell with start-up ──► tail mirrors, IF bias (two VBE), LO bias
 ```
 
 ## Results
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss with worst-case passives and HBTs, 3.0 V,
--40 C) and fast_hot (ff with best-case ones, 3.6 V, 85 C). What is not met stands in
-`signoff/pending`.
+-40 C) and fast_hot (ff with best-case ones, 3.6 V, 85 C). Every mixer bench simulates the
+drawn quad, triplet and tails from their extracted layout (capacitance only) and the other
+blocks from their schematics. What is not met stands in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 5.76 dB | 5.60 dB | 6.09 dB |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +6.75 dBm | +3.70 dBm | rejected (slope 2.29 to 2.41) |
-| linear OIP3, stretch | >= +6 dBm | +6.75 dBm | +3.70 dBm | rejected |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -1.15 dBm | -3.56 dBm | rejected (slope 2.61 to 2.71) |
-| linear gain at -35 dBm | >= -1 dB | 6.95 dB | 6.63 dB | not printed |
-| low-power gain at -40 dBm | >= -1 dB | 5.73 dB | 5.56 dB | not printed |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.52 to 1.25 V | 0.45 to 1.33 V | not printed |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.56 to 1.27 V | 0.46 to 1.36 V | not printed |
-| LO leakage, worst of 20 samples, linear | <= -32 dBm | -39.4 dBm | -42.1 dBm (own check) | -39.2 dBm (own check, 14 of 20 samples ran) |
-| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -39.9 dBm | -42.8 dBm (own check) | -39.8 dBm (own check, 14 of 20 samples ran) |
-| supply current, linear | <= 36 mA | 30.7 mA | | |
-| supply current, low-power | <= 22 mA | 20.4 mA | | |
-| range-step settling | <= 200 ns | 2.7 ns | 3.0 ns | 2.4 ns |
-| bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.37 us | 0.36 us | 0.37 us |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -107.5 dBm | -108.2 dBm | -103.1 dBm |
+| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.85 dB | 4.56 dB | 5.21 dB |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.92 dBm | +3.86 dBm | rejected (slopes 2.59, 2.67) |
+| linear OIP3, stretch | >= +6 dBm | +7.92 dBm | +3.86 dBm | rejected |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 2.98, 2.99 | 3.13, 3.12 | 2.59, 2.67 |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -4.08 dBm | -6.96 dBm | -1.91 dBm |
+| linear gain at -35 dBm | >= -1 dB | 6.33 dB | 6.00 dB | not printed |
+| low-power gain at -40 dBm | >= -1 dB | 4.73 dB | 4.41 dB | 5.12 dB |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.53 to 1.28 V | 0.55 to 1.40 V | not printed |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.54 to 1.28 V | 0.66 to 1.42 V | 0.37 to 1.42 V |
+| LO leakage, worst of 20 samples, linear | <= -32 dBm | -35.7 dBm | -37.4 dBm | -34.4 dBm |
+| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -38.9 dBm | -41.6 dBm | -36.8 dBm |
+| supply current, linear | <= 36 mA | 32.5 mA | | |
+| supply current, low-power | <= 22 mA | 18.2 mA | | |
+| range-step settling | <= 200 ns | 5.4 ns | 5.9 ns | 4.9 ns |
+| bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us |
+| outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.014 % | 0.015 % |
+| triplet transconductance at zero input (own row) | >= 90 mS | 124 mS | 113 mS | 139 mS |
+| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.36 V | 0.29 V | 0.43 V |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -115.5 dBm | -118.0 dBm | -108.4 dBm |
 | model against transistors, linear OIP3 | <= 1.5 dB | model not built | | |
 
-Every figure is from the schematic (no cell is drawn yet) and comes from a CI run of
-`make test` (`signoff run signoff/gadmix.toml`) on the netlists committed here, except the
-LO leakage at slow_cold and fast_hot, which signoff runs at tt only and which comes from
-`signoff sim signoff/gadmix.toml lo_leakage --corner fast_hot,slow_cold` on the same netlists
-before the keep-alive and IF bias change. A rejected pair has an IM3 slope outside 2.7 to
-3.3 dB/dB, so the bench prints no OIP3, gain or VCE for it.
+The figures come from `.ci/run` in a fresh clone of commit d3205d1 on this machine (SIGNOFF
+OPEN for gadmix, SIGNOFF PASS for the three drawn cells), with all 60 leakage samples run. A
+rejected pair has an IM3 slope outside 2.7 to 3.3 dB/dB, so the bench prints no OIP3, gain or
+VCE for it.
 
-At fast_hot both two-tone pairs are rejected for now. The low-level IM3 there lies within a few
-dB of the simulation's own floor, which comes from the gain drifting by about 0.05 % over the
-10 ns window while the bias and LO nodes settle after the LO starts (see `doc/failures.md`), so
-the IM3 slope falls below 2.7 dB/dB. These rows stand in `signoff/pending` with the figures of
-the other corners.
+The same rows on the schematic netlists of every cell (estimated wire loads in place of the
+drawn cells' extraction), from `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower
+upconvert --corner tt,slow_cold,fast_hot --schematic` at commit d3205d1:
+
+| row (schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| conversion gain, lower of both ranges | 5.08 dB | 5.00 dB | 5.24 dB |
+| linear OIP3 (IM3 slopes) | +7.53 dBm (3.00, 2.95) | +3.80 dBm (3.11, 3.08) | rejected (2.57, 2.59) |
+| low-power OIP3 | -3.79 dBm | -6.38 dBm | -2.27 dBm |
+| linear gain, low-power gain | 6.90 dB, 5.04 dB | 6.66 dB, 4.95 dB | not printed, 5.21 dB |
+| VCE, linear two-tone | 0.47 to 1.28 V | 0.57 to 1.41 V | not printed |
+| VCE, low-power two-tone | 0.49 to 1.28 V | 0.65 to 1.43 V | 0.35 to 1.45 V |
+| LO swing at the quad bases | 0.46 V | 0.38 V | 0.54 V |
+| simulator floor | -113.2 dBm | -119.3 dBm | -105.3 dBm |
+
+Extraction costs about 0.5 dB of gain and a fifth of the LO swing, mostly in the quad's base
+and emitter wiring, and moves linear OIP3 by less than 0.4 dB.
+
+The drawn cells pass DRC, LVS and their own rows at the three corners (`signoff/quad.toml`,
+`signoff/triplet.toml`, `signoff/tails.toml`, each SIGNOFF PASS in the same run, extracted):
+
+| cell row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| quad conversion, 14 GHz out over 1 GHz emitter current | >= -7 dB | -5.34 dB | -5.50 dB | -5.18 dB |
+| triplet gm droop at +-80 mV | >= -3 dB | -0.66 dB | -1.81 dB | -0.21 dB |
+| tails, outer-to-centre tail ratio | 1.09 to 1.15 | 1.117 | 1.116 | 1.116 |
+
+### What stays open
+
+At fast_hot the linear two-tone pair is rejected, and so the linear OIP3, gain and VCE rows
+print nothing there. Leakage-cancelled runs (three phases of the 1.10 GHz tone, scratch decks
+on the same netlists) put the lower IM3 at -98.0 dBm and the upper at -108.2 dBm at -35 dBm,
+and their slopes at 2.29 and 3.09, so the rejection is real and not only the floor. The cause
+is self-heating in the triplet: each unit's 4.9 ns thermal time constant lags at the 100 MHz
+envelope and adds an IM3 term with its own phase, which adds to one side and subtracts from
+the other. Switching self-heating off in the triplet alone closes the gap at tt (from 5.1 to
+0.35 dB on the first-cut netlist). At fast_hot and 3.6 V the triplet dissipates most (VCE near
+1.0 V). The same corner at 3.0 V passes with slopes of 3.12 and 3.08 and +7.8 dBm (crossings
+below). Lower-density triplet units (Nx = 4 with emitter resistance made up in rppd, so the
+design point holds) closed the gap at tt and slow_cold in scratch runs but left 2.3 dB at
+fast_hot, and the drawn triplet uses the kit's fixed Nx = 1 cell. Taking supply off the
+triplet did not help: a switched divider leg on the quad bases moved its VCE by only 0.07 V, and
+an IF bias lifted by 0.2 V in the linear range cost the triplet its own linearity (slopes out
+of window at every corner). Lower current density in the triplet, with the degeneration held,
+is the next step, and it needs the triplet drawn again.
+
+The simulator floor is set by self-heating after the LO starts (`doc/failures.md`): the
+electrical drift is gone (-143 dBm at tt with self-heating switched off), and what is left is
+the limiter and quad changing their dissipation when the LO starts.
+
+Linear OIP3 at slow_cold is +3.86 dBm, 0.86 dB above its limit, and misses the +5 dBm aim and
+the +6 dBm stretch row. The gain margin (6 dB against -1 dB) was not traded yet.
+
+### Crossings
+
+`make crossings` runs the specification's crossings outside CI: slow_cold at 3.6 V, fast_hot
+at 3.0 V, and each process against the opposite passives (ss with best-case resistors and
+capacitors, ff with worst-case ones, at their own corner's supply and temperature), with the
+blocks' shortest benches (startup, gm_sweep, tail_off, dc_levels) and upconvert and both
+two-tone benches, and the drawn cells' own benches at both supplies.
+
+| row | limit | slow_cold, 3.6 V | fast_hot, 3.0 V | ss, best-case passives | ff, worst-case passives |
+|---|---|---|---|---|---|
+| conversion gain, lower of both ranges | >= -1 dB | 4.99 dB | 4.73 dB | 4.76 dB | 4.98 dB |
+| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.54 dBm (3.15, 3.13) | +7.76 dBm (3.12, 3.08) | +3.70 dBm (3.13, 3.13) | rejected (2.63, 2.72) |
+| low-power OIP3 | >= -11 dBm | -6.57 dBm | -2.21 dBm | -5.66 dBm | -3.00 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.52 to 1.31 V | 0.34 to 1.24 V | 0.55 to 1.45 V | not printed |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.53 to 1.35 V | 0.44 to 1.25 V | 0.66 to 1.47 V | 0.300 to 1.42 V |
+| bias start-up | <= 10 us | 0.38 us | 0.53 us | 0.46 us | 0.50 us |
+| triplet transconductance | >= 90 mS | 114 mS | 137 mS | 135 mS | 115 mS |
+| outer tail current, low-power | <= 1 % | 0.013 % | 0.014 % | 0.013 % | 0.014 % |
+| LO swing at the quad bases | >= 0.25 V | 0.38 V | 0.33 V | 0.31 V | 0.41 V |
+| simulator floor | <= -128 dBm | -116.0 dBm | -112.9 dBm | -116.0 dBm | -113.6 dBm |
+
+The drawn cells' own rows, at slow_cold and fast_hot each at 3.0 and 3.6 V, gave a quad
+conversion of -5.51 to -5.17 dB, a triplet gm droop of -1.81 to -0.21 dB and a tail ratio of
+1.116, all met.
+
+The runs were made by `make crossings` while `make test` ran at commit 3c5b599 (sign-off
+options `klu rshunt=1e12 gmin=1e-10`), at the lowest priority beside it. At ff with
+worst-case passives, upconvert and the low-power two-tone bench found no operating point under
+those options; they were run again with `signoff sim benches/crossings.toml upconvert
+twotone_lowpower --corner fast_slow_passives` under the options the sign-off now uses
+(`rshunt=1e11 gmin=1e-9`), which gave the figures in that column. Two cases stay on the
+watch list. The linear pair at ff with worst-case passives is rejected, as at fast_hot, for the
+electrothermal IM3 above. The low-power VCE at the same crossing meets 0.3 V by 0.2 mV, in the
+limiter's on side, whose tail current rises with VCC (the supply-independent limiter reference
+of review finding LP-1 is not built). The supply crossings took 23 min 22 s and 6 min 52 s of
+wall time (21.1 and 19.5 min of CPU time), and the passives crossings 21 min 9 s (29.6 min of
+CPU time), each with three runs at a time.
 
 ## How it works
 
@@ -65,62 +152,99 @@ The triplet's centre pair has 48 unit emitters a side, each over its own 87.5 oh
 area keeps the pair's offset, and so the LO leakage, low, and the resistors give it the same
 degeneration that 16 bare units would, which is where the equiripple balance with the outer
 pairs was found. The outer pairs are 140:5 units. The small side's own emitter resistance skews
-their curves, and that is what holds the IM3 slope near 3 dB/dB at every corner instead of
-swinging around a cubic null. The sweep that chose the point (schematic two-tone runs of the
-triplet alone with ideal PTAT references, a scratch deck that is not committed) gave slopes of
-2.94 to 3.21 and an IIP3 no lower than -3.2 dBm over the corners.
+their curves, and that holds the IM3 slope near 3 dB/dB at tt and slow_cold instead of swinging
+around a cubic null.
 
 The tails are rows of unit cells, each an npn13G2 over its own rppd, mirrored from identical
-diode-connected cells so that the ratio holds at the same current density in both ranges. Both
-outer tails hang from one shared reference, because the cross-wired outer pairs turn any
-difference between their tails into an output offset. The range pin steers the main part of the
-outer reference to ground through sg13_hv switches in the low-power range, leaving 30 % as
-keep-alive, and removes the level-shifter sink current.
+diode-connected cells at the same current density. Both outer tails hang from one shared
+reference, because the cross-wired outer pairs turn any difference between their tails into an
+output offset. The outer tail bases sit on a line of their own. In the linear range an sg13_hv
+switch joins it to the reference. In the low-power range it is grounded, the main reference
+current is dumped to ground, and a 20 uA trickle keeps the reference diodes at a VBE, so no
+collector sits at 0 V. The off tails would float on leakage, so a long sg13_hv sink from VBN
+takes about 1 uA out of each outer tail node in both ranges.
+
+The DC levels are built so that the two ranges fit the 0.3 to 1.5 V VCE window at every supply
+and temperature. The IF bias is a two-diode stack above ground, so the triplet emitters and the
+tail collectors sit about a VBE up whatever the supply, and an off tail's collector stays
+below 1.5 V. The quad-base DC level comes from a divider between the limiter collector (a
+quarter of the conductance, so a static LO still steers the quad), VCC and a 3 VBE diode node.
+It moves at about half the supply slope and with the VBE, which splits the voltage from the
+outputs down to the triplet emitters between quad and triplet. A PTAT sink of 0.3 mA a side
+lowers the quad bases in the linear range, where the outputs sit 0.9 V lower. `make dc-levels`
+writes the operating points at the supply and temperature extremes in both ranges to
+`doc/dc_levels.md`.
 
 The LO buffer terminates the LO in 100 ohm, buffers it with emitter followers and limits it in
-one CML pair with a 5.5 mA tail on its own local reference. Rppd level shifters bypassed by
-1.9 pF cmim feed the quad bases, which sit at VCC - 0.9 V in the linear range (200 uA cascoded
-sinks on) and VCC - 0.5 V in the low-power range. The PTAT bias cell has a delta-VBE core on
-cascoded sg13_hv mirrors and a start-up that kicks both the gate and the cascode line, and it
-also makes the IF bias (VCC - 1.5 V) and the LO bias (VCC - 0.05 V).
+one CML pair of four units a side with a 5.5 mA tail, whose gate diode runs at 2 mA so the LO's
+charge pumping cannot move it. The LO bias sits a PTAT 0.2 V below VCC to keep the limiter
+above VCE 0.3 V when hot. The PTAT bias cell has a delta-VBE core on cascoded sg13_hv mirrors
+and a start-up that kicks both the gate and the cascode line.
+
+## Layout
+
+`layout/draw.py` draws the quad, the triplet and the tails from the kit's npn13G2 cell and
+rppd PCell, reading the unit counts and sizes from the generated netlists, and writes
+`build/gds/CELL.gds` (`make layout`). Every unit's substrate ring is contacted, and the rings
+form the ground mesh. Each cell has a configuration of kind analog in `signoff/` with DRC, LVS,
+capacitance extraction and one row on the cell alone, and `signoff/gadmix.toml` simulates the
+extracted netlists in every mixer bench. `layout/rules.py` measures LU.b and the wide-line
+spacing rules on every drawn cell (`make rules`). The planted layout fault,
+`tests/faults/triplet_collector.patch`, moves one centre unit to the other collector line and
+is caught by LVS.
+
+| cell | arrangement | dummies |
+|---|---|---|
+| quad (`doc/quad.png`) | 4 rows of 8, rows by emitter node, columns by collector node, every device and every pair centred on the array | 8 |
+| triplet (`doc/triplet.png`) | centre pair 4 by 24 in a checkerboard, each unit over its rppd; each outer pair 5 by 29 with its 5 small units in a plus at the centroid | 28 |
+| tails (`doc/tails.png`) | centre row of 16 with the reference in the middle; outer 2 by 15 with both references in the middle and A and B interleaved | 6 |
 
 ## Using it
 
 | command | what it does |
 |---|---|
 | `make` | the typical two-tone benches and their results table |
-| `make test` | checks the generated files, runs the measurement tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make test` | checks the generated files, draws the cells, runs the rule script and the measurement tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 | `make cells` | regenerates the unit arrays and the VCE probe list |
+| `make layout` | draws the quad, triplet and tails into `build/gds/` |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn cells |
+| `make dc-levels` | operating points at the supply and temperature extremes, `doc/dc_levels.md` |
+| `make crossings` | the crossings outside CI, logs in `build/crossings/` |
 
-The project needs the `signoff` command, ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, `make` and `patch`. `signoff` is the project's sign-off:
-only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, which `make test` prints first.
+The project needs the `signoff` command, ngspice 45, KLayout's Python module, the IHP SG13G2 PDK
+under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, `make` and `patch`. `signoff` is the
+project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, which `make test` prints first.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and `arrays.py`, which types out the unit arrays (triplet, quad, tails) |
-| `benches/` | plain ngspice testbenches, one a sign-off bench, and `npn_nodes.inc`, generated |
-| `gadmix_measure/` | the measurement code the benches' post commands run (spectra, OIP3, settling, start-up, VCE) |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | pytest cases for the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the notes on design failures |
+| `benches/` | plain ngspice testbenches, `npn_nodes.inc` (generated) and the crossings configuration |
+| `layout/` | the layout script and the rule script |
+| `gadmix_measure/` | the measurement code the benches' post commands run (spectra, OIP3, settling, start-up, VCE, levels) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review table, the notes on design failures, the operating points and the cell pictures |
 
 ## Run times
 
-Wall time of one run at tt inside the CI run, with eight runs sharing eight cores and one
-ngspice thread each (KLU solver):
+Wall time of one run at tt inside the `.ci/run` of commit d3205d1, with up to eight runs
+sharing eight cores and one ngspice thread each (KLU solver):
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each) | 355 s, 316 s |
-| upconvert (two 12 ns runs) | 319 s |
-| range_step (two 60 ns and two 300 ns runs) | 325 s |
-| lo_leakage, one mismatch sample (two 3 ns runs) | 40 s |
-| supply | 39 s |
-| startup | 3 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each) | 524 s, 498 s |
+| upconvert (two 12 ns runs) | 486 s |
+| range_step (two 60 ns and two 300 ns runs) | 413 s |
+| lo_leakage, one mismatch sample (two 3 ns runs) | 55 s |
+| supply | 49 s |
+| gm_sweep, startup, tail_off | 11 s, 2 s, 1 s |
 
-The whole CI run (pytest, every bench at three corners, 20 leakage samples and the planted
-fault) took 957 s on this 8-core machine, 896 s of it in the specification rows and 51 s in the fault.
+The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
+60 leakage samples and the planted range fault, and the three drawn cells with the planted
+layout fault) took 25 min 13 s of wall time and 143.8 min of CPU time (user 143.2 min, sys
+0.6 min) on this 8-core machine; the gadmix specification rows took 1402 s of it and the range
+fault 47 s. For the first 10 minutes two crossing runs shared the machine. On a 2-core machine
+the CPU time comes to about 75 minutes of wall time.
