@@ -48,9 +48,9 @@ xmc_lob LOB ncascode lob_mid GND sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p p
 xmn_lob lob_mid VBN GND GND sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, 100 uA
 
 * if bias level
-* Two VBE above ground, from a diode stack, so the tail
-* collectors sit one VBE up at any supply and an off outer tail's collector, which floats
-* just under IFB, stays below 1.5 V. 16 units of PTAT current.
+* Two VBE above ground, from a diode stack on 16 units of PTAT current, so the tail
+* collectors sit one VBE up at any supply and an off outer tail's collector, held just under
+* IFB, stays below 1.5 V.
 xmp_ifb ifb_mid pgate VCC VCC sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 16 units, 0.40 mA
 xmc_ifb IFB pcascode ifb_mid VCC sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 16 units
 xqifb2 IFB IFB ifb_diode GND npn13G2 Nx=4 ; 100 uA a unit lifts the tail collectors 20 mV above the triplet density
