@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical cells check-generated test pytest signoff crossings dc-levels clean
+.PHONY: all typical cells check-generated test pytest signoff crossings dc-levels model-sweeps plots clean
 
 all: typical
 
@@ -72,6 +72,21 @@ crossings:
 # Operating points at the supply and temperature extremes in both ranges (doc/dc_levels.md)
 dc-levels:
 	$(PYTHON) doc/dc_levels.py
+
+# Model sweeps outside CI: OIP3 against level and compression in both ranges at the three
+# corners, each from its own block runs; CSV files and run times in build/model_sweep/
+MODEL_CORNERS ?= tt,slow_cold,fast_hot
+model-sweeps:
+	mkdir -p build
+	/usr/bin/time -v -o build/model_sweep.time signoff sim signoff/gadmix.toml model_sweep \
+	  --corner $(MODEL_CORNERS) -j 3 --out build/model_sweep > build/model_sweep.log 2>&1
+	cat build/model_sweep.log
+	grep "Elapsed\|User time\|System time" build/model_sweep.time
+
+# Datasheet plots from a sign-off run (SIGNOFF_RUN) and the model sweeps
+SIGNOFF_RUN ?= build/signoff/gadmix
+plots:
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --model build/model_sweep/spec/model_sweep --output doc
 
 clean:
 	rm -rf build

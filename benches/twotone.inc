@@ -6,7 +6,6 @@
 vrange range_drive 0 {range_v}
 rrange range_drive range 1k
 
-.include npn_nodes.inc
 .save v(outp) v(outn)
 .option reltol=1e-5
 

@@ -6,3 +6,4 @@ gadmix two-tone, linear range
 set pin_high = -25
 .endc
 .include benches/twotone.inc
+.include benches/npn_nodes.inc

@@ -6,3 +6,4 @@ gadmix two-tone, low-power range
 set pin_high = -30
 .endc
 .include benches/twotone.inc
+.include benches/npn_nodes.inc

@@ -203,9 +203,11 @@ them are in the README's results table.
    * - FC-11
      - A circuit fault planted in a drawn cell's schematic is never simulated.
      - serious
-     - The model-moving fault will go into a block that stays schematic; it comes with the
-       model.
-     - pending (``fault_model``)
+     - The model-moving fault, ``tests/faults/outer_reference_ratio.patch``, sizes one half of
+       the bias cell's outer reference mirror at 10 units in place of 20, so both outer tails
+       run at three quarters of their current. The bias cell stays schematic, and the fault
+       reaches the model through its block runs.
+     - ``model_p1db_linear`` on the ``model_figures`` bench (``[[fault]]`` entry)
    * - FC-12
      - The own script for LU.b and the wide-line rules, and the specification's crossings.
      - moderate

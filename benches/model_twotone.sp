@@ -1,0 +1,9 @@
+gadmix model two-tone, either range
+* The command writes model_dut.inc (the model card and a gadmix wrapper around it) and
+* sets range_v, pin_dbm and pin_high. Source, load and levels are the two-tone benches' own.
+.include model_dut.inc
+.include benches/twotone.inc
+
+* The pair state nodes carry the IM3 some 70 dB under the fundamental, which the
+* transistor benches' reltol of 1e-5 leaves in the noise (2 to 4 dB high at -35 dBm).
+.option reltol=1e-7 abstol=1e-15 vntol=1e-9

@@ -1,0 +1,159 @@
+import math
+
+import numpy as np
+import pytest
+
+from gadmix_measure.common import MeasureError, thermal_voltage
+from gadmix_measure.model import (FITTED, compression_point, corner_lines, fit_triplet, input_network,
+                                  lo_network, load_network, pair_states, read_complex, read_values,
+                                  tone_amplitude, triplet_current)
+from gadmix_measure.raw import Plot
+
+VT = thermal_voltage(27.0)
+TAILS = {"centre": 6.2e-3, "outer_a": 7.0e-3, "outer_b": 6.9e-3}
+
+
+def test_pair_state_solves_its_equation():
+    vin = np.linspace(-0.3, 0.3, 61)
+    states = pair_states(vin, 0.02, VT, 12.0, 5e-3)
+    assert np.allclose(2 * VT * states + 12.0 * 5e-3 * np.tanh(states), vin - 0.02, atol=1e-12)
+    # no emitter resistance: the plain tanh pair
+    assert np.allclose(pair_states(vin, 0.0, VT, 0.0, 5e-3), vin / (2 * VT), atol=1e-12)
+
+
+def test_triplet_current_without_emitter_resistance_is_the_tanh_sum():
+    vin = np.linspace(-0.2, 0.2, 41)
+    offset = VT * math.log(28)
+    parameters = {"thermal_voltage": VT, "offset_centre": 0.0, "offset_outer_a": offset,
+                  "offset_outer_b": -offset, "emitter_resistance_centre": 0.0,
+                  "emitter_resistance_outer": 0.0, "alpha": 0.98}
+    expected = 0.98 * (TAILS["centre"] * np.tanh(vin / (2 * VT))
+                       + TAILS["outer_a"] * np.tanh((vin - offset) / (2 * VT))
+                       + TAILS["outer_b"] * np.tanh((vin + offset) / (2 * VT)))
+    assert np.allclose(triplet_current(vin, parameters, TAILS), expected, rtol=1e-9, atol=1e-15)
+
+
+def test_fit_recovers_known_pairs():
+    truth = {"thermal_voltage": 1.03 * VT, "offset_centre": 0.4e-3, "offset_outer_a": -0.105,
+             "offset_outer_b": 0.102, "emitter_resistance_centre": 2.5,
+             "emitter_resistance_outer": 3.5, "alpha": 0.995}
+    tails = {"linear": TAILS, "lowpower": {"centre": TAILS["centre"], "outer_a": 1e-9, "outer_b": 1e-9}}
+    vin = np.linspace(-0.4, 0.4, 401)
+    sweeps = {name: (vin, triplet_current(vin, truth, tails[name])) for name in tails}
+    fitted, rms = fit_triplet(sweeps, tails, 27.0)
+    assert rms < 1e-5
+    for name in FITTED:
+        assert fitted[name] == pytest.approx(truth[name], rel=0.02, abs=2e-4), name
+
+
+def test_fit_refuses_a_curve_that_is_no_triplet():
+    vin = np.linspace(-0.4, 0.4, 401)
+    tails = {"linear": TAILS, "lowpower": TAILS}
+    sweeps = {name: (vin, 0.02 * np.sign(vin) * np.abs(vin) ** 0.3) for name in tails}
+    with pytest.raises(MeasureError):
+        fit_triplet(sweeps, tails, 27.0)
+
+
+def test_input_network_of_a_known_admittance():
+    frequency = 1.05e9
+    admittance = 1 / 100.0 + 2j * math.pi * frequency * 0.5e-12
+    resistance, capacitance = input_network(admittance, frequency)
+    assert resistance == pytest.approx(100.0)
+    assert capacitance == pytest.approx(0.5e-12)
+    with pytest.raises(MeasureError):
+        input_network(-0.01 + 0j, frequency)
+
+
+def transimpedance(load_resistance, load_pole, frequency):
+    """Differential impedance of the model's load beside the 100 ohm, 50 fF a side network."""
+    load_capacitance = 1 / (2 * math.pi * load_pole * load_resistance)
+    admittance = (1 / (2 * load_resistance) + 1 / 100.0
+                  + 2j * math.pi * frequency * (load_capacitance / 2 + 25e-15))
+    return 1 / admittance
+
+
+def test_load_network_recovers_resistance_and_pole():
+    low = transimpedance(78.0, 20e9, 0.1e9)
+    band = transimpedance(78.0, 20e9, 14.05e9)
+    resistance, pole = load_network(low, abs(band), 14.05e9)
+    assert resistance == pytest.approx(78.0, rel=1e-3)
+    assert pole == pytest.approx(20e9, rel=1e-2)
+
+
+def test_load_network_refuses_swapped_or_impossible_values():
+    low = transimpedance(78.0, 20e9, 0.1e9)
+    band = transimpedance(78.0, 20e9, 14.05e9)
+    with pytest.raises(MeasureError):
+        load_network(band, abs(low), 14.05e9)
+    with pytest.raises(MeasureError):
+        load_network(120.0, 50.0, 14.05e9)
+
+
+def test_lo_network():
+    resistance, gain = lo_network(0.447, 0.366)
+    assert resistance == pytest.approx(100.0 * 0.447 / (0.894 - 0.447))
+    assert gain == pytest.approx(0.366 / 0.447)
+    with pytest.raises(MeasureError):
+        lo_network(0.9, 0.3)
+    with pytest.raises(MeasureError):
+        lo_network(0.4, 0.0)
+
+
+def compressing_gains(levels, small_signal=5.0, knee=-5.0):
+    """A gain that falls off as 10 log10(1 + (P/Pk)^2), which is 1 dB down at a known level."""
+    return small_signal - 10 * np.log10(1 + (10 ** ((np.asarray(levels) - knee) / 10)) ** 2)
+
+
+def test_compression_point_of_a_known_curve():
+    levels = np.arange(-40.0, 10.01, 0.5)
+    gains = compressing_gains(levels)
+    p1db_in, p1db_out = compression_point(levels, gains)
+    expected = -5.0 + 5 * math.log10(10 ** 0.1 - 1)
+    assert p1db_in == pytest.approx(expected, abs=0.05)
+    assert p1db_out == pytest.approx(p1db_in + 4.0, abs=0.05)
+
+
+def test_compression_point_refuses_bad_sweeps():
+    levels = np.arange(-40.0, -20.0, 2.0)
+    with pytest.raises(MeasureError):
+        compression_point(levels, np.full(levels.size, 5.0))
+    with pytest.raises(MeasureError):
+        compression_point(levels[::-1], compressing_gains(levels[::-1]))
+    with pytest.raises(MeasureError):
+        compression_point(levels, compressing_gains(levels, knee=-60.0))
+
+
+def test_tone_amplitude_of_a_known_sine(tmp_path):
+    time = np.arange(0.0, 3.2e-9, 0.5e-12)
+    positive = 1.2 + 0.2 * np.sin(2 * np.pi * 13e9 * time) + 0.05 * np.sin(2 * np.pi * 26e9 * time)
+    negative = 1.2 - 0.2 * np.sin(2 * np.pi * 13e9 * time)
+    plot = Plot(tmp_path / "lo.raw", "t", "Transient Analysis", ["time", "v(p)", "v(n)"],
+                ["time", "voltage", "voltage"], np.vstack([time, positive, negative]))
+    assert tone_amplitude(plot, "v(p)", "v(n)", 13e9, 2e-9, 1e-9) == pytest.approx(0.4, rel=1e-4)
+    with pytest.raises(MeasureError):
+        tone_amplitude(plot, "v(p)", "v(n)", 13e9, 2.5e-9, 1e-9)
+
+
+def test_readers(tmp_path):
+    values = tmp_path / "tails.txt"
+    values.write_text("i(vec) = 6.2e-03\ni(vea) = 7.0e-03\n")
+    assert read_values(values) == {"i(vec)": 6.2e-3, "i(vea)": 7.0e-3}
+    table = tmp_path / "load.txt"
+    table.write_text(" 1e8 61.0 1e8 -0.5\n 2e8 60.9 2e8 -1.0\n")
+    frequency, data = read_complex(table)
+    assert list(frequency) == [1e8, 2e8]
+    assert data[1] == pytest.approx(60.9 - 1.0j)
+    table.write_text(" 1e8 61.0\n")
+    with pytest.raises(MeasureError):
+        read_complex(table)
+
+
+def test_corner_lines(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib x.lib y\n.temp 27\n.param vdd=3.3\n")
+    assert corner_lines(header) == [".temp 27", ".param vdd=3.3"]
+    header.write_text("* tt\n.param vdd=3.3\n")
+    with pytest.raises(MeasureError):
+        corner_lines(header)
+    with pytest.raises(MeasureError):
+        corner_lines(None)

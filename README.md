@@ -210,9 +210,12 @@ is caught by LVS.
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn cells |
 | `make dc-levels` | operating points at the supply and temperature extremes, `doc/dc_levels.md` |
 | `make crossings` | the crossings outside CI, logs in `build/crossings/` |
+| `make model-sweeps` | the model's OIP3 against input level and compression in both ranges at the three corners, CSV files and run times in `build/model_sweep/` |
+| `make plots` | the datasheet's curves, `doc/*.png`, from a sign-off run (`SIGNOFF_RUN`, default `build/signoff/gadmix`) and the model sweeps |
 
-The project needs the `signoff` command, ngspice 45, KLayout's Python module, the IHP SG13G2 PDK
-under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, `make` and `patch`. `signoff` is the
+The project needs the `signoff` command, ngspice 45, OpenVAF (`openvaf`), KLayout's Python
+module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, `make` and
+`patch`; `make plots` also needs matplotlib. `signoff` is the
 project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which `make test` prints first.
 
@@ -223,10 +226,11 @@ means that everything that failed is on the pending list, which `make test` prin
 | `cells/` | one hand-written SPICE subcircuit a block, and `arrays.py`, which types out the unit arrays (triplet, quad, tails) |
 | `benches/` | plain ngspice testbenches, `npn_nodes.inc` (generated) and the crossings configuration |
 | `layout/` | the layout script and the rule script |
-| `gadmix_measure/` | the measurement code the benches' post commands run (spectra, OIP3, settling, start-up, VCE, levels) |
+| `model/` | the behavioural model in Verilog-A |
+| `gadmix_measure/` | the measurement code the benches' post commands run (spectra, OIP3, settling, start-up, VCE, levels), and the model's command (block runs, fits, model runs) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the notes on design failures, the operating points and the cell pictures |
+| `doc/` | the datasheet and its plot script, the design review table, the notes on design failures, the operating points and the cell pictures |
 
 ## Run times
 

@@ -210,3 +210,28 @@ linear range (a switched rppd under its diode stack) took the triplet from VCE 1
 at fast_hot, but the triplet's own linearity needs that VCE: the slopes left the window at
 every corner (3.50 and 3.06 at tt, 2.97 and 2.57 at fast_hot), and at fast_hot and 3.0 V
 OIP3 fell to +2.5 dBm with a VCE of 0.27 V. It was taken back. The row stays open.
+
+## Model: load transimpedance half its value
+The first load fit put each output's load at 11 ohm, and then at 22 ohm. Two causes. The AC run
+drove the quad bases from the LO buffer with a static LO, but the quad-base divider passes only
+a quarter of the limiter's DC swing, so the quad was not steered and the test current split
+between the outputs. The test current was also 0.5 A a side, which halves the differential
+transimpedance against the 1 A that the fit assumed. The load run now holds the quad bases a
+full LO swing apart around the buffer's own level, and drives 1 A into one emitter and out of
+the other. The load comes out at 78 ohm with a 17 GHz pole at tt.
+
+## Model: IM3 5 dB high and its slope out of window
+With the two-tone benches' reltol of 1e-5, the model's IM3 at -35 dBm came out at -96.9 dBm
+(-97.9 dBm after the weighted fit below) against -101.9 dBm on the transistors, and its slopes
+at 2.65 and 2.58, so the pair was rejected. The model's pair-state nodes carry the IM3 some 70 dB under the fundamental, and that
+tolerance leaves it in the numerical noise. A numerical two-tone of the same fitted pair
+equations in Python gave -72.9 dBc, where ngspice gave -69.5 dBc. The model decks run at reltol 1e-7,
+abstol 1e-15 and vntol 1e-9, which gives -101.3 dBm and slopes of 2.96 at tt. Below about
+-130 dBm the model's IM3 still meets a floor, so the model sweeps start at -40 dBm (linear) and
+-45 dBm (low-power).
+
+## Model: fit to the whole DC sweep misses the curvature at zero
+A least-squares fit to the collector current over +-400 mV leaves 0.02 % rms, but its cubic
+coefficient near zero was 25 % larger than the sweep's (-0.74 against -0.59 A/V^3 at tt), which
+puts IM3 about 2 dB high. The fit now refines the whole-sweep result with the transconductance
+within +-100 mV weighted ten times, which brings the cubic coefficient within 5 %.
