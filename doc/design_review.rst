@@ -218,7 +218,8 @@ them are in the README's results table.
    * - FC-13
      - CI grows past its 30-minute aim with 60 leakage samples and extracted netlists.
      - moderate
-     - Timed: see the README's run times. No row or sample was cut.
+     - Timed: see the README's run times. With the model benches the whole run took 25.5
+       min of wall time and 174 min of CPU time on 8 cores. No row or sample was cut.
      - README
 
 Review of the low-power scheme

@@ -25,35 +25,44 @@ control and the LO buffer's sinks.
 The corners are tt (3.3 V, 27 C), slow_cold (ss with worst-case passives and HBTs, 3.0 V,
 -40 C) and fast_hot (ff with best-case ones, 3.6 V, 85 C). Every mixer bench simulates the
 drawn quad, triplet and tails from their extracted layout (capacitance only) and the other
-blocks from their schematics. What is not met stands in `signoff/pending`.
+blocks from their schematics; these are the extracted columns. The model columns come from the
+behavioural model with its parameters from block runs at the same corner. The datasheet,
+`doc/datasheet.md`, gives every row with its schematic figures too, the model and the main
+curves. What is not met stands in `signoff/pending`.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.85 dB | 4.56 dB | 5.21 dB |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.92 dBm | +3.86 dBm | rejected (slopes 2.59, 2.67) |
-| linear OIP3, stretch | >= +6 dBm | +7.92 dBm | +3.86 dBm | rejected |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 2.98, 2.99 | 3.13, 3.12 | 2.59, 2.67 |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -4.08 dBm | -6.96 dBm | -1.91 dBm |
-| linear gain at -35 dBm | >= -1 dB | 6.33 dB | 6.00 dB | not printed |
-| low-power gain at -40 dBm | >= -1 dB | 4.73 dB | 4.41 dB | 5.12 dB |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.53 to 1.28 V | 0.55 to 1.40 V | not printed |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.54 to 1.28 V | 0.66 to 1.42 V | 0.37 to 1.42 V |
-| LO leakage, worst of 20 samples, linear | <= -32 dBm | -35.7 dBm | -37.4 dBm | -34.4 dBm |
-| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -38.9 dBm | -41.6 dBm | -36.8 dBm |
-| supply current, linear | <= 36 mA | 32.5 mA | | |
-| supply current, low-power | <= 22 mA | 18.2 mA | | |
-| range-step settling | <= 200 ns | 5.4 ns | 5.9 ns | 4.9 ns |
-| bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us |
-| outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.014 % | 0.015 % |
-| triplet transconductance at zero input (own row) | >= 90 mS | 124 mS | 113 mS | 139 mS |
-| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.36 V | 0.29 V | 0.43 V |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -115.5 dBm | -118.0 dBm | -108.4 dBm |
-| model against transistors, linear OIP3 | <= 1.5 dB | model not built | | |
+| row | limit | extracted tt | slow_cold | fast_hot | model tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.85 dB | 4.56 dB | 5.21 dB | | | |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.92 dBm | +3.86 dBm | rejected | +8.01 dBm | +3.25 dBm | rejected |
+| linear OIP3, stretch | >= +6 dBm | +7.92 dBm | +3.86 dBm | rejected | | | |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 2.98, 2.99 | 3.13, 3.12 | 2.59, 2.67 | 2.96, 2.95 | 3.08, 3.08 | 2.70, 2.70 |
+| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.09 dB | 0.61 dB | no figure |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -4.08 dBm | -6.96 dBm | -1.91 dBm | -5.29 dBm | -8.17 dBm | -3.06 dBm |
+| linear gain at -35 dBm | >= -1 dB | 6.33 dB | 6.00 dB | not printed | 6.58 dB | 6.19 dB | not printed |
+| low-power gain at -40 dBm | >= -1 dB | 4.73 dB | 4.41 dB | 5.12 dB | 3.94 dB | 3.52 dB | 4.34 dB |
+| output P1dB, linear (own row) | >= -7.6 dBm | | | | -2.5 dBm | -6.4 dBm | +0.3 dBm |
+| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.3 dBm | -18.1 dBm | -13.2 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.53 to 1.28 V | 0.55 to 1.40 V | not printed | | | |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.54 to 1.28 V | 0.66 to 1.42 V | 0.37 to 1.42 V | | | |
+| LO leakage, worst of 20 samples, linear | <= -32 dBm | -35.7 dBm | -37.4 dBm | -34.4 dBm | | | |
+| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -38.9 dBm | -41.6 dBm | -36.8 dBm | | | |
+| supply current, linear | <= 36 mA | 32.5 mA | | | | | |
+| supply current, low-power | <= 22 mA | 18.2 mA | | | | | |
+| range-step settling | <= 200 ns | 5.4 ns | 5.9 ns | 4.9 ns | | | |
+| bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us | | | |
+| outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.014 % | 0.015 % | | | |
+| triplet transconductance at zero input (own row) | >= 90 mS | 124 mS | 113 mS | 139 mS | | | |
+| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.36 V | 0.29 V | 0.43 V | | | |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -115.5 dBm | -118.0 dBm | -108.4 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit d3205d1 on this machine (SIGNOFF
-OPEN for gadmix, SIGNOFF PASS for the three drawn cells), with all 60 leakage samples run. A
-rejected pair has an IM3 slope outside 2.7 to 3.3 dB/dB, so the bench prints no OIP3, gain or
-VCE for it.
+The figures come from `.ci/run` in a fresh clone of commit 55e7af5 on this machine (SIGNOFF
+OPEN for gadmix, SIGNOFF PASS for the three drawn cells), with all 60 leakage samples run,
+except the model's low-power OIP3 and gain, which come from `make model-sweeps` at the same
+commit. A rejected pair has an IM3 slope outside 2.7 to 3.3 dB/dB, so the bench prints no OIP3,
+gain or VCE for it. The model's own pair at fast_hot lies at 2.696 and 2.697, just outside, and
+so the model's error at fast_hot has no figure. signoff's table marks the extracted figures
+"met on the schematic"; each run folder's `cells.spice` holds the three drawn cells as
+extracted by Magic.
 
 The same rows on the schematic netlists of every cell (estimated wire loads in place of the
 drawn cells' extraction), from `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower
@@ -99,7 +108,12 @@ fast_hot, and the drawn triplet uses the kit's fixed Nx = 1 cell. Taking supply 
 triplet did not help: a switched divider leg on the quad bases moved its VCE by only 0.07 V, and
 an IF bias lifted by 0.2 V in the linear range cost the triplet its own linearity (slopes out
 of window at every corner). Lower current density in the triplet, with the degeneration held,
-is the next step, and it needs the triplet drawn again.
+is the next step, and it needs the triplet drawn again. The behavioural model, which has no
+self-heating, shows that the electrical curve alone already sits at the window's edge at
+fast_hot (slopes 2.70): the outer pairs' degeneration against VT falls from 0.85 at tt to 0.58
+there. Outer tails 10 % lower would lift that slope to 2.80 but cost slow_cold about 2 dB of
+OIP3. With no OIP3 from either netlist at fast_hot, the model's agreement row has no figure
+there either; it is met at tt (0.09 dB) and slow_cold (0.61 dB).
 
 The simulator floor is set by self-heating after the LO starts (`doc/failures.md`): the
 electrical drift is gone (-143 dBm at tt with self-heating switched off), and what is left is
@@ -181,6 +195,21 @@ charge pumping cannot move it. The LO bias sits a PTAT 0.2 V below VCC to keep t
 above VCE 0.3 V when hot. The PTAT bias cell has a delta-VBE core on cascoded sg13_hv mirrors
 and a start-up that kicks both the gate and the cascode line.
 
+## Model
+
+`model/gadmix_model.va` is a Verilog-A model for OpenVAF: the triplet as three tanh pairs with
+their tails, offsets and emitter resistance, the range pin turning the outer tails off, a
+smooth tanh LO commutating the current, and a single-pole load. The command
+`python3 -m gadmix_measure.model` takes every parameter from block runs at the corner being
+simulated (tails, the triplet's DC transfer, the IF input, the LO drive and the load with the
+quad), then runs the model through the two-tone benches' own source, load and measurement.
+Three benches use it: `model` (also the extracted transistors' linear two-tone, for the
+agreement row), `model_figures` (linear OIP3 and both ranges' P1dB, in CI) and `model_sweep`
+(OIP3 against level and compression, `make model-sweeps`). The planted fault
+`tests/faults/outer_reference_ratio.patch` sizes half of the bias cell's outer reference mirror
+at 10 units in place of 20, and the model's linear P1dB row catches it at slow_cold (-8.7 dBm
+against -7.6 dBm). The datasheet describes the model and its parameters at each corner.
+
 ## Layout
 
 `layout/draw.py` draws the quad, the triplet and the tails from the kit's npn13G2 cell and
@@ -234,21 +263,25 @@ means that everything that failed is on the pending list, which `make test` prin
 
 ## Run times
 
-Wall time of one run at tt inside the `.ci/run` of commit d3205d1, with up to eight runs
+Wall time of one run at tt inside the `.ci/run` of commit 55e7af5, with up to eight runs
 sharing eight cores and one ngspice thread each (KLU solver):
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each) | 524 s, 498 s |
-| upconvert (two 12 ns runs) | 486 s |
-| range_step (two 60 ns and two 300 ns runs) | 413 s |
-| lo_leakage, one mismatch sample (two 3 ns runs) | 55 s |
-| supply | 49 s |
-| gm_sweep, startup, tail_off | 11 s, 2 s, 1 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each) | 414 s, 403 s |
+| model (block runs, model two-tone and the transistors' linear two-tone) | 396 s |
+| upconvert (two 12 ns runs) | 400 s |
+| range_step (two 60 ns and two 300 ns runs) | 494 s |
+| lo_leakage, one mismatch sample (two 3 ns runs) | 54 s |
+| supply | 60 s |
+| model_figures (block runs, model two-tone and both compression sweeps) | 44 s |
+| gm_sweep, startup, tail_off | 13 s, 4 s, 2 s |
 
 The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
-60 leakage samples and the planted range fault, and the three drawn cells with the planted
-layout fault) took 25 min 13 s of wall time and 143.8 min of CPU time (user 143.2 min, sys
-0.6 min) on this 8-core machine; the gadmix specification rows took 1402 s of it and the range
-fault 47 s. For the first 10 minutes two crossing runs shared the machine. On a 2-core machine
-the CPU time comes to about 75 minutes of wall time.
+60 leakage samples, the model benches and both planted circuit faults, and the three drawn
+cells with the planted layout fault) took 25 min 33 s of wall time and 173.9 min of CPU time
+(user 172.8 min, sys 1.1 min) on this 8-core machine, with nothing else running; the gadmix
+specification rows took 1383 s of it and the two circuit faults 76 s. The model added about
+30 min of CPU time, nearly all of it the transistors' own two-tone at three corners. On a
+2-core machine the CPU time comes to about 87 minutes of wall time. `make model-sweeps` took
+1 min 45 s of wall time (4.3 min of CPU time) for the three corners.
