@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .common import MeasureError, main_guard, parser, run_folder
+from .common import MeasureError, main_guard, parser, run_folder, thermal_voltage
 from .raw import read_plot
 from .spectrum import tone_amplitudes, tone_powers
 from .twotone import SlopeRejected, intercept, measure_products
@@ -75,7 +75,7 @@ def fit_triplet(sweeps, tails, temperature_c, area_ratio=28.0):
     sweeps and tails map a range name to (vin, idiff) and to the three tail currents.
     Both ranges share every fitted parameter; only the tails differ.
     """
-    thermal = 1.380649e-23 * (temperature_c + 273.15) / 1.602176634e-19
+    thermal = thermal_voltage(temperature_c)
     start = np.array([thermal, 0.0, thermal * math.log(area_ratio), -thermal * math.log(area_ratio),
                       5.0, 5.0, 0.99])
     lower = np.array([0.5 * thermal, -0.05, 0.0, -0.3, 0.0, 0.0, 0.8])
