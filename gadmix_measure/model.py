@@ -378,19 +378,25 @@ def model_card(parameters):
             ".ends gadmix\n")
 
 
+def model_run(runner, tag, bench, preamble, outputs):
+    """One model deck in a folder of its own, beside a copy of the model card and start-up file."""
+    folder = runner.folder / tag
+    folder.mkdir(exist_ok=True)
+    for name in ("model_dut.inc", ".spiceinit"):
+        (folder / name).write_text((runner.folder / name).read_text())
+    sub = Runner(folder, runner.root, runner.header, runner.netlist)
+    deck = sub.compose(bench, "model", preamble, kit=False)
+    sub.run(deck, outputs)
+    runner.times[tag] = sub.times["model"]
+    return folder
+
+
 def model_twotone(runner, range_name, levels, tag):
     """The model's products at two levels, through the two-tone benches' deck body."""
     range_v = "{vdd}" if range_name == "linear" else "0"
     preamble = [f".param range_v={range_v}", f".param pin_dbm={levels[0]:g}",
                 ".control", f"set pin_high = {levels[1]:g}", ".endc"]
-    folder = runner.folder / tag
-    folder.mkdir(exist_ok=True)
-    (folder / "model_dut.inc").write_text((runner.folder / "model_dut.inc").read_text())
-    (folder / ".spiceinit").write_text((runner.folder / ".spiceinit").read_text())
-    sub = Runner(folder, runner.root, runner.header, runner.netlist)
-    deck = sub.compose("benches/model_twotone.sp", "twotone", preamble, kit=False)
-    sub.run(deck, ["twotone_lo.raw", "twotone_hi.raw"])
-    runner.times[tag] = sub.times["twotone"]
+    folder = model_run(runner, tag, "benches/model_twotone.sp", preamble, ["twotone_lo.raw", "twotone_hi.raw"])
     return [measure_products(read_plot(folder / name), LO_HZ, *IF_HZ)
             for name in ("twotone_lo.raw", "twotone_hi.raw")]
 
@@ -399,14 +405,8 @@ def model_compression(runner, range_name, levels=COMPRESSION_LEVELS):
     range_v = "{vdd}" if range_name == "linear" else "0"
     listed = " ".join(f"{level:g}" for level in levels)
     preamble = [f".param range_v={range_v}", ".control", f"set levels = ( {listed} )", ".endc"]
-    folder = runner.folder / f"compression_{range_name}"
-    folder.mkdir(exist_ok=True)
-    for name in ("model_dut.inc", ".spiceinit"):
-        (folder / name).write_text((runner.folder / name).read_text())
-    sub = Runner(folder, runner.root, runner.header, runner.netlist)
-    deck = sub.compose("benches/model_compression.sp", "compression", preamble, kit=False)
-    sub.run(deck, [f"compression_{level:g}.raw" for level in levels])
-    runner.times[f"compression_{range_name}"] = sub.times["compression"]
+    folder = model_run(runner, f"compression_{range_name}", "benches/model_compression.sp", preamble,
+                       [f"compression_{level:g}.raw" for level in levels])
     output = LO_HZ + IF_HZ[0]
     powers = []
     for level in levels:
