@@ -15,29 +15,52 @@ xrfp FEP GND GND rppd w=2u l=18.25u
 xrfn FEN GND GND rppd w=2u l=18.25u
 
 * limiter pair
-* Four units a side. When the LO starts, each side's dissipation falls by about
-* 0.6 mW, since the load takes the I^2 R that the balanced pair left in the devices, and
-* the units' 5 ns thermal settling moves the LO phase through the whole FFT window.
-* Spreading it over four units halves their temperature step and the phase drift that
-* follows, and keeps them clear of high injection at the current peaks.
+* Eight units a side. When the LO starts, each side's dissipation falls by about 0.5 mW,
+* because the loads take the I^2 R that the balanced pair left in the devices. The units'
+* 5 ns thermal settling then moves the LO phase and amplitude through the FFT window and
+* leaks each output tone into its neighbouring bins. Eight units a side quarter the
+* temperature step of the two-unit pair and keep the units far from high injection.
 xqlp1 COLN FEP TAIL GND npn13G2 Nx=1
 xqlp2 COLN FEP TAIL GND npn13G2 Nx=1
 xqlp3 COLN FEP TAIL GND npn13G2 Nx=1
 xqlp4 COLN FEP TAIL GND npn13G2 Nx=1
+xqlp5 COLN FEP TAIL GND npn13G2 Nx=1
+xqlp6 COLN FEP TAIL GND npn13G2 Nx=1
+xqlp7 COLN FEP TAIL GND npn13G2 Nx=1
+xqlp8 COLN FEP TAIL GND npn13G2 Nx=1
 xqln1 COLP FEN TAIL GND npn13G2 Nx=1
 xqln2 COLP FEN TAIL GND npn13G2 Nx=1
 xqln3 COLP FEN TAIL GND npn13G2 Nx=1
 xqln4 COLP FEN TAIL GND npn13G2 Nx=1
+xqln5 COLP FEN TAIL GND npn13G2 Nx=1
+xqln6 COLP FEN TAIL GND npn13G2 Nx=1
+xqln7 COLP FEN TAIL GND npn13G2 Nx=1
+xqln8 COLP FEN TAIL GND npn13G2 Nx=1
+
+* limiter tail reference
+* The tail current is a VBE over an rppd, so it does not follow VCC, and the LO swing at the
+* quad bases (a tail current times an rppd load) stays near 0.34 V over supply, temperature
+* and the resistor corners. The tail followed VCC before, and 3.6 V carried 30 % more swing
+* and a larger thermal step than 3.0 V. The base sits on a two-diode stack of its own: taken
+* from the IF bias, the reference followed the triplet's base current after the LO started
+* and moved the tail by 0.01 %.
+xrs VCC REFB GND rppd w=1u l=38u ; about 10 kohm, 0.17 mA in the stack
+xqs2 REFB REFB refm GND npn13G2 Nx=1
+xqs1 refm refm GND GND npn13G2 Nx=1
+xcs REFB GND cap_cmim w=10u l=10u
+xqr ref_c REFB ref_e GND npn13G2 Nx=1 ; 0.5 mA through 1.45 kohm at tt
+xrr ref_e GND GND rppd w=2u l=12u
+* The cascode from the 3 VBE node holds the reference below VCE 1.5 V at 3.6 V.
+xmcr ref_d BASE3 ref_c GND sg13_hv_nmos w=100u l=0.5u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u
+xmpr ref_d ref_d VCC VCC sg13_hv_pmos w=100u l=1u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u
+xmpo TG ref_d VCC VCC sg13_hv_pmos w=400u l=1u ng=40 as=84.8p ad=83.6p ps=490.4u pd=481.8u ; four times the reference
 
 * limiter tail
-* The tail has a local reference instead of the shared VBN line. The tail drain carries
-* the LO at twice its frequency and pumps charge into the gate through the gate-drain
-* capacitance. A 0.5 mA diode let the gate drift by 0.8 mV for a few ns after the LO
-* started, which moved the LO drive and the gain by 0.02 %; at 2 mA the drift is gone
+* The tail drain carries the LO at twice its frequency and pumps charge into the gate through
+* the gate-drain capacitance. A 0.5 mA diode let the gate drift by 0.8 mV for a few ns after
+* the LO started, which moved the LO drive and the gain by 0.02 %; at 2 mA the drift is gone
 * within a nanosecond.
-* 1.1 kohm from VCC sets 2 mA through the diode at tt.
-xrtg VCC TG GND rppd w=8u l=34u
-* Diode of 40 units against 110 in the tail: 5.5 mA at tt.
+* Diode of 40 units against 110 in the tail: 5.0 mA at tt.
 xmtg TG TG GND GND sg13_hv_nmos w=160u l=1u ng=40 as=30.3p ad=29.3p ps=191.5u pd=174.9u
 xmt TAIL TG GND GND sg13_hv_nmos w=440u l=1u ng=110 as=84.8p ad=83.6p ps=490.4u pd=481.8u
 * Holds the gate still against the tail's LO ripple.
