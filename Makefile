@@ -69,6 +69,28 @@ crossings:
 	grep -h "row \|SIGNOFF\|:" build/crossings/*.log | grep -v "^Not a sign-off" > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
+# Delay-rotated two-tone runs outside CI: both sign-off two-tone benches and two runs of each
+# with the 1.10 GHz tone delayed, which split every IM3 bin into its own product and the
+# fundamentals' leakage. CORNER takes a comma list, run one corner after another; logs and times
+# in build/rotated/, each corner's table in build/rotated/CORNER/rotated.md
+ROTATED_BENCHES := twotone_linear twotone_linear_r120 twotone_linear_r240 \
+  twotone_lowpower twotone_lowpower_r120 twotone_lowpower_r240
+ROTATED_JOBS ?= 3
+CORNER ?= tt
+comma := ,
+.PHONY: rotated
+rotated:
+	mkdir -p build/rotated
+	@status=0; for corner in $(subst $(comma), ,$(CORNER)); do \
+	  echo "signoff sim benches/rotated.toml ... --corner $$corner -j $(ROTATED_JOBS) --out build/rotated/$$corner"; \
+	  /usr/bin/time -v -o build/rotated/$$corner.time signoff sim benches/rotated.toml $(ROTATED_BENCHES) \
+	    --corner $$corner -j $(ROTATED_JOBS) --out build/rotated/$$corner > build/rotated/$$corner.log 2>&1 \
+	    || { echo "signoff sim failed at $$corner, see build/rotated/$$corner.log"; status=1; }; \
+	  grep "Elapsed\|User time\|System time" build/rotated/$$corner.time; \
+	  $(PYTHON) -m gadmix_measure.rotated build/rotated/$$corner --corner $$corner \
+	    && cat build/rotated/$$corner/rotated.md || status=1; \
+	done; exit $$status
+
 # Operating points at the supply and temperature extremes in both ranges (doc/dc_levels.md)
 dc-levels:
 	$(PYTHON) doc/dc_levels.py

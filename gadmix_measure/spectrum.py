@@ -47,12 +47,16 @@ def resample(time, values, start, stop, samples, label="record"):
     return grid, spline(grid)
 
 
-def tone_amplitudes(time, values, frequencies, start, length, grid=GRID_SECONDS, label="record"):
-    """Peak amplitude of each frequency over one rectangular window [start, start + length]."""
+def tone_bins(time, values, frequencies, start, length, grid=GRID_SECONDS, label="record"):
+    """Complex bin of each frequency over one rectangular window [start, start + length].
+
+    A bin's magnitude is the tone's peak amplitude. Its angle is the phase of the cosine at the
+    window's start, so runs measured over the same window can be compared bin by bin.
+    """
     samples = int(round(length / grid))
     _, uniform = resample(time, values, start, start + length, samples, label)
     spectrum = np.fft.rfft(uniform) * 2.0 / samples
-    amplitudes = {}
+    bins = {}
     for frequency in frequencies:
         cycles = frequency * length
         index = int(round(cycles))
@@ -60,8 +64,14 @@ def tone_amplitudes(time, values, frequencies, start, length, grid=GRID_SECONDS,
             raise MeasureError(f"{label}: {frequency / 1e9:g} GHz is not on a bin of a {length * 1e9:g} ns window")
         if not 0 < index < samples // 2:
             raise MeasureError(f"{label}: {frequency / 1e9:g} GHz lies outside the spectrum")
-        amplitudes[frequency] = abs(spectrum[index])
-    return amplitudes
+        bins[frequency] = complex(spectrum[index])
+    return bins
+
+
+def tone_amplitudes(time, values, frequencies, start, length, grid=GRID_SECONDS, label="record"):
+    """Peak amplitude of each frequency over one rectangular window [start, start + length]."""
+    bins = tone_bins(time, values, frequencies, start, length, grid, label)
+    return {frequency: abs(value) for frequency, value in bins.items()}
 
 
 def power_dbm(peak_volts, load_ohms=LOAD_OHMS):
@@ -75,10 +85,15 @@ def differential(plot, positive="v(outp)", negative="v(outn)"):
     return plot.vector(positive) - plot.vector(negative)
 
 
-def tone_powers(plot, frequencies, start, length, positive="v(outp)", negative="v(outn)"):
-    """Power in dBm of each frequency in a plot's differential output."""
+def output_bins(plot, frequencies, start, length, positive="v(outp)", negative="v(outn)"):
+    """Complex bin of each frequency in a plot's differential output."""
     if plot.scale_name != "time":
         raise MeasureError(f"{plot.path}: not a transient (its scale is {plot.scale_name})")
-    amplitudes = tone_amplitudes(plot.scale, differential(plot, positive, negative), frequencies,
-                                 start, length, label=str(plot.path))
-    return {frequency: power_dbm(amplitude) for frequency, amplitude in amplitudes.items()}
+    return tone_bins(plot.scale, differential(plot, positive, negative), frequencies, start, length,
+                     label=str(plot.path))
+
+
+def tone_powers(plot, frequencies, start, length, positive="v(outp)", negative="v(outn)"):
+    """Power in dBm of each frequency in a plot's differential output."""
+    bins = output_bins(plot, frequencies, start, length, positive, negative)
+    return {frequency: power_dbm(abs(value)) for frequency, value in bins.items()}

@@ -1,0 +1,12 @@
+gadmix two-tone, linear range, 1.10 GHz tone turned by +120 degrees
+.include cells/gadmix.sp
+.param range_v={vdd}
+.param pin_dbm=-35
+.control
+set pin_high = -25
+.endc
+.include benches/twotone.inc
+
+* A delay of (1 - phase/360) periods turns the tone by +phase and leaves it at zero until
+* then, so every run starts from the same operating point.
+.param if2_delay={(1-120/360)/1.1e9}
