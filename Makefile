@@ -3,16 +3,28 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := quad triplet tails
+GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all typical cells check-generated test pytest signoff crossings dc-levels model-sweeps plots clean
+.PHONY: all setup typical cells check-generated test pytest signoff crossings dc-levels model-sweeps plots clean
 
 all: typical
 
-# Typical two-tone benches and the results table
-typical: check-generated
-	signoff sim signoff/gadmix.toml twotone_linear --corner tt
-	signoff sim signoff/gadmix.toml twotone_lowpower --corner tt
-	@cat build/signoff/gadmix.sim.twotone_linear/spec/table.md build/signoff/gadmix.sim.twotone_lowpower/spec/table.md
+# Python packages that the project imports, each installed only where its import fails
+# (numpy comes with scipy)
+PYTHON_MODULES := scipy:scipy pytest:pytest klayout.db:klayout
+setup:
+	@missing=; for entry in $(PYTHON_MODULES); do \
+	  $(PYTHON) -c "import $${entry%%:*}" 2>/dev/null || missing="$$missing $${entry#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "$(PYTHON) -m pip install --quiet$$missing"; $(PYTHON) -m pip install --quiet $$missing; \
+	fi
+
+# Typical two-tone benches side by side and their results table
+typical: setup check-generated $(GDS)
+	signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower --corner tt -j 2 --out build/typical
+	@cat build/typical/spec/table.md
 
 # Regenerate the unit arrays and the VCE probe list from their generators
 cells:
@@ -21,27 +33,29 @@ cells:
 
 # Committed generated files must equal what their generators write now
 # (the probe list's first line names the output path, so it is left out of the comparison)
-check-generated:
+check-generated: setup
 	$(PYTHON) cells/arrays.py --check
 	mkdir -p build
 	$(PYTHON) -m gadmix_measure.vce saves --deck benches/twotone_linear.sp --cells cells/*.sp --output build/npn_nodes.inc
 	tail -n +2 benches/npn_nodes.inc > build/npn_nodes.committed
 	tail -n +2 build/npn_nodes.inc | diff -u build/npn_nodes.committed -
 
-# Drawn cells: the KLayout script writes build/gds/CELL.gds, the own rule script measures them
+# Drawn cells: the KLayout script writes build/gds/CELL.gds from cells/CELL.sp, the own rule
+# script measures them
 PYTHON_EXE ?= python3
-DRAWN := quad triplet tails
 .PHONY: layout rules
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/draw.py $(DRAWN)
+layout: $(GDS)
 
-rules: layout
-	$(PYTHON_EXE) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+build/gds/%.gds: layout/draw.py cells/%.sp | setup
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/draw.py $*
 
-pytest:
+rules: setup $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup $(GDS)
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -90,6 +104,13 @@ rotated:
 	  $(PYTHON) -m gadmix_measure.rotated build/rotated/$$corner --corner $$corner \
 	    && cat build/rotated/$$corner/rotated.md || status=1; \
 	done; exit $$status
+
+# Upconvert floor bins, gain and LO swing with self-heating switched off one cell at a time,
+# from copies of one signoff run; table in build/self_heating/$(CORNER)/table.md
+SELF_HEATING_JOBS ?= 3
+.PHONY: self-heating
+self-heating:
+	$(PYTHON) doc/self_heating.py --corner $(CORNER) --jobs $(SELF_HEATING_JOBS)
 
 # Operating points at the supply and temperature extremes in both ranges (doc/dc_levels.md)
 dc-levels:

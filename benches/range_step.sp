@@ -14,22 +14,24 @@ rrange range_drive range 1k
 
 * Each range's final gain comes from a run that starts in that range and never
 * toggles, so a slow bias tail cannot pose as the final value.
+* A 100 ps step limit (ten points an IF period) gave the same settle_ns as 10 ps at the
+* three corners, and each range's settling within 0.1 ns.
 .control
 set filetype=binary
-tran 10p 60n 0 10p
+tran 100p 60n 0 100p
 write steady_linear.raw
 alterparam start_linear = 0
 alterparam end_linear = 0
 reset
-tran 10p 60n 0 10p
+tran 100p 60n 0 100p
 write steady_lowpower.raw
 alterparam end_linear = 1
 reset
-tran 10p 300n 0 10p
+tran 100p 300n 0 100p
 write step_to_linear.raw
 alterparam start_linear = 1
 alterparam end_linear = 0
 reset
-tran 10p 300n 0 10p
+tran 100p 300n 0 100p
 write step_to_lowpower.raw
 .endc

@@ -153,8 +153,9 @@ them are in the README's results table.
    * - FC-4
      - The IM3 slopes sat within 0.03 of the window's edges at slow_cold and fast_hot.
      - serious
-     - Open at fast_hot. At tt and slow_cold both slopes now lie between 2.8 and 3.2. At
-       fast_hot the lower IM3 carries an electrothermal term (next row).
+     - At tt and slow_cold both slopes lie between 2.8 and 3.2. At fast_hot the lower side was
+       pulled down by the fundamentals' leakage, not by an IM3 term (DC-1); with the new limiter
+       the slopes are 2.86 and 2.91.
      - ``twotone_linear`` slopes at every corner
    * - FC-5
      - Linear OIP3 at slow_cold had 0.7 dB of margin while the gain had 7.6 dB.
@@ -172,12 +173,9 @@ them are in the README's results table.
    * - FC-7
      - The upper IM3 lay 5 dB under the lower at tt, which sets OIP3 by the worse side.
      - moderate
-     - Diagnosed with leakage-cancelled runs (three phases of the 1.10 GHz tone): none of the
-       tail, reference, bias or IF-bias nodes moves the gap by more than 1.1 dB, while
-       self-heating switched off in the triplet alone closes it from 5.1 to 0.35 dB. The
-       units' 4.9 ns thermal time constant lags at the 100 MHz envelope and adds an
-       electrothermal IM3 term of about -108 dBm. On the current netlist the sides agree
-       within 0.1 dB at tt. Open at fast_hot, where they differ by 10 dB.
+     - The diagnosis of an electrothermal IM3 in the triplet, made with phase-rotated runs, is
+       withdrawn: those runs started from different operating points (DC-1). Delay-rotated runs
+       put the sides within 0.35 dB of each other at every corner (``make rotated``).
      - both IM3 sides of ``twotone_linear``
    * - FC-8
      - ``benches/lo_buffer.sp`` stood outside the sign-off; two unit helpers in
@@ -273,3 +271,102 @@ static LO and start-up from a dead supply, with short runs of the reviewer's own
      - minor
      - Comment corrected; the bias cell's cascoded outputs absorb the drop.
      - read
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed on its extracted netlists after the model and the datasheet landed.
+The review found that the phase-rotated runs behind the earlier diagnosis of an electrothermal
+IM3 in the triplet were wrong (``doc/failures.md``), so the figures of FC-4, FC-7 and FC-10 that
+came from them are withdrawn. The rows below that are marked open are taken up after the linear
+OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DC-1
+     - The linear pair at fast_hot was rejected (plain slopes 2.59 and 2.67) by the fundamentals'
+       leakage into the IM3 bins, not by IM3. The leakage comes from the thermal step when the
+       LO starts, mostly in the limiter, whose units lose about 0.6 mW a side when it starts
+       switching. With self-heating off in the limiter alone, the 14.0 GHz tone's leakage into
+       13.9 GHz fell from -108.4 to -118.2 dBm (extracted, fast_hot).
+     - serious
+     - The IM3 sides are measured with the 1.10 GHz tone rotated by delay, never by the SIN
+       phase, so every run starts from the same operating point. The limiter's tail no longer
+       follows VCC (DC-8) and eight units a side share its step. The row stays open against the
+       -128 dBm aim, with its attempts in ``signoff/pending``.
+     - ``upconvert.floor_dbm`` at every corner; ``twotone_linear`` at fast_hot; ``make rotated``
+       at the three corners; ``make self-heating``
+   * - DC-2
+     - The model is fitted to DC sweeps that carry static self-heating, which the 1 GHz signal
+       never sees.
+     - serious
+     - Open.
+     - ``model_oip3_agreement`` at every corner
+   * - DC-3
+     - The outer pairs' skew is the small units' own emitter resistance, which does not track
+       the bias.
+     - serious
+     - Open.
+     - ``twotone_linear`` at slow_cold
+   * - DC-4
+     - The drawn cells' own rows cannot see their layout, and ``triplet_gm`` runs every corner at
+       tt's tail currents.
+     - moderate
+     - Open.
+     - the drawn cells' configurations
+   * - DC-5
+     - The rows of rppd feet and emitter returns are narrow tracks tied at one end, whose drop
+       a capacitance-only extraction never sees.
+     - serious
+     - Open.
+     - the layout script's comments
+   * - DC-6
+     - The nets between blocks lost their wire-load estimates when the cells were drawn, and the
+       triplet brings CP and CN out on opposite sides.
+     - moderate
+     - Open.
+     - ``lo_leakage`` and the two-tone benches with the estimates
+   * - DC-7
+     - Every operating point started with a singular matrix (at ``xdut.qbn`` or a tail emitter)
+       and a NaN through the HBT temperature limiter before gmin stepping.
+     - moderate
+     - Open. The named nodes are not short of a DC path. The first Newton run diverges from
+       ngspice's starting point: a self-heated npn13G2 runs away thermally when hot, the off
+       dummies cycle through the internal collector resistance's velocity-saturation term, and
+       the PSP bias core diverges from zero. No added path, node set or bleed resistor removed
+       it in scratch operating-point runs at the three corners in both ranges; gmin stepping
+       reaches the same operating point in under a second. ``operating_point_start`` in
+       ``signoff/pending``.
+     - the benches' logs
+   * - DC-8
+     - The limiter tail followed VCC (4.73, 5.48 and 6.25 mA at 3.0, 3.3 and 3.6 V at tt), so the
+       LO swing and the thermal step grew with supply, and the low-power limiter VCE at ff with
+       worst-case passives cleared 0.3 V by 0.2 mV (LP-1).
+     - serious
+     - The tail is a VBE over an rppd, from a two-diode stack of its own, mirrored into the tail's
+       gate diode. The LO swing at the quad bases is 0.341, 0.346 and 0.350 V at slow_cold, tt
+       and fast_hot (extracted, ``signoff sim ... upconvert`` on the new limiter).
+     - ``lo_swing`` at every corner; ``make crossings``
+   * - DC-9
+     - The bias core's ratio device is one unit against eight, about 4.6 % sigma on every tail.
+     - moderate
+     - Open.
+     - a mismatch make target
+   * - DC-10
+     - Text that the review found wrong, and ``tests/faults/range_polarity.patch`` applies only
+       with fuzz.
+     - minor
+     - Open.
+     - read
+   * - DC-11
+     - CI took 174 CPU minutes on an idle machine, which a 2-core machine barely fits.
+     - moderate
+     - DC11_FIX
+     - the README's run times

@@ -8,10 +8,16 @@ from .twotone import WINDOW_LENGTH, WINDOW_START
 RANGES = ("linear", "lowpower")
 
 
-def upconvert_figures(plots, pin, lo, if_tone, floor_bins, positive="v(outp)", negative="v(outn)"):
+def bin_label(frequency):
+    """13.9e9 gives 13p90, for figure names."""
+    return f"{frequency / 1e9:.2f}".replace(".", "p")
+
+
+def upconvert_figures(plots, pin, lo, if_tone, floor_bins, positive="v(outp)", negative="v(outn)", bins=False):
     """Gain of each range and the highest power in bins where no real product falls.
 
-    plots maps a range name to its transient plot.
+    plots maps a range name to its transient plot. With bins, every floor bin of every range
+    is given too.
     """
     result = {}
     floor = []
@@ -20,6 +26,9 @@ def upconvert_figures(plots, pin, lo, if_tone, floor_bins, positive="v(outp)", n
         powers = tone_powers(plots[name], [output, *floor_bins], WINDOW_START, WINDOW_LENGTH, positive, negative)
         result[f"gain_{name}_db"] = powers[output] - pin
         floor.extend(powers[frequency] for frequency in floor_bins)
+        if bins:
+            for frequency in floor_bins:
+                result[f"floor_{name}_{bin_label(frequency)}_dbm"] = powers[frequency]
     result["gain_min_db"] = min(result[f"gain_{name}_db"] for name in RANGES)
     result["floor_dbm"] = max(floor)
     return result
@@ -41,7 +50,8 @@ def figures(arguments):
     folder = run_folder(arguments.dir)
     plots = {name: read_plot(folder / f"upconvert_{name}.raw") for name in RANGES}
     result = upconvert_figures(plots, arguments.pin, arguments.lo_ghz * 1e9, arguments.if_ghz * 1e9,
-                               [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn)
+                               [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn,
+                               bins=arguments.bins)
     if arguments.lo_nodes:
         result.update(lo_swing_figures(plots, arguments.lo_ghz * 1e9, *arguments.lo_nodes))
     return result
@@ -54,6 +64,7 @@ def main():
     command.add_argument("--if-ghz", type=float, default=1.00)
     command.add_argument("--floor-ghz", nargs="+", type=float, default=[13.90, 14.20],
                          help="output bins that hold no real product of one IF tone")
+    command.add_argument("--bins", action="store_true", help="also print each range's power in every floor bin")
     command.add_argument("--outp", default="v(outp)")
     command.add_argument("--outn", default="v(outn)")
     command.add_argument("--lo-nodes", nargs=2, metavar=("POSITIVE", "NEGATIVE"),

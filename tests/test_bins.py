@@ -52,6 +52,22 @@ def test_upconvert_gain_and_floor(tools):
     assert results[1]["gain_lowpower_db"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_upconvert_bins_of_each_range(tools):
+    plots = {
+        "linear": output_plot(tools, {14.0e9: (-31.0, 0.1), 13.9e9: (-120.0, 0.0), 14.2e9: (-135.0, 0.4)}, 12e-9),
+        "lowpower": output_plot(tools, {14.0e9: (-33.0, 0.7), 13.9e9: (-128.0, 0.2), 14.2e9: (-125.0, 0.0)},
+                                12e-9, seed=2),
+    }
+    plain = upconvert_figures(plots, -35.0, 13e9, 1e9, [13.9e9, 14.2e9])
+    result = upconvert_figures(plots, -35.0, 13e9, 1e9, [13.9e9, 14.2e9], bins=True)
+    assert {name: result[name] for name in plain} == plain
+    assert result["floor_linear_13p90_dbm"] == pytest.approx(-120.0, abs=0.1)
+    assert result["floor_linear_14p20_dbm"] == pytest.approx(-135.0, abs=0.1)
+    assert result["floor_lowpower_13p90_dbm"] == pytest.approx(-128.0, abs=0.1)
+    assert result["floor_lowpower_14p20_dbm"] == pytest.approx(-125.0, abs=0.1)
+    assert result["floor_dbm"] == pytest.approx(-120.0, abs=0.1)
+
+
 def test_upconvert_command_fails_on_missing_file(tools, tmp_path):
     time = tools.uneven_time(12e-9)
     differential = tools.tones(time, {14e9: (-31.0, 0.0)})

@@ -91,36 +91,48 @@ The drawn cells pass DRC, LVS and their own rows at the three corners (`signoff/
 | triplet gm droop at +-80 mV | >= -3 dB | -0.66 dB | -1.81 dB | -0.21 dB |
 | tails, outer-to-centre tail ratio | 1.09 to 1.15 | 1.117 | 1.116 | 1.116 |
 
+### IM3 read by delay rotation
+
+Each IM3 bin lies one bin from a fundamental, so any drift of the output after the LO and the IF
+start leaks the fundamentals into it. `make rotated` separates the two. It runs each level three
+times with the 1.10 GHz tone delayed by 0, 2/3 and 1/3 of its period (turned by 0, 120 and 240
+degrees), so that every run starts from the same operating point, and sums the complex bins so
+that both fundamentals' leakage cancels. The 0-degree runs are the sign-off benches' own. The
+table gives the linear range from `make rotated CORNER=tt`, `slow_cold` and `fast_hot` on the
+netlists of commit 1235e78 (the limiter that landed, extracted), 25 min of wall time and about
+37 min of CPU time a corner with two runs at a time.
+
+| corner | tones | side | IM3 plain | IM3 rotated | plain - rotated | leakage |
+|---|---|---|---|---|---|---|
+| tt | -35 dBm | lower, upper | -101.97, -101.88 dBm | -102.02, -101.93 dBm | +0.05, +0.05 dB | -113.7, -116.9 dBm |
+| tt | -25 dBm | lower, upper | -71.98, -71.79 dBm | -71.49, -71.40 dBm | -0.48, -0.39 dB | -96.2, -97.7 dBm |
+| slow_cold | -35 dBm | lower, upper | -96.20, -95.88 dBm | -95.92, -95.60 dBm | -0.28, -0.28 dB | -117.5, -115.0 dBm |
+| slow_cold | -25 dBm | lower, upper | -64.72, -64.51 dBm | -64.47, -64.29 dBm | -0.25, -0.22 dB | -95.4, -96.2 dBm |
+| fast_hot | -35 dBm | lower, upper | -105.76, -106.07 dBm | -106.37, -106.31 dBm | +0.61, +0.25 dB | -111.5, -115.8 dBm |
+| fast_hot | -25 dBm | lower, upper | -77.13, -76.97 dBm | -76.32, -76.31 dBm | -0.81, -0.66 dB | -95.7, -97.8 dBm |
+
+| corner | IM3 slopes, plain | IM3 slopes, rotated | OIP3 plain | OIP3 rotated |
+|---|---|---|---|---|
+| tt | 3.00, 3.01 | 3.05, 3.05 | +7.92 dBm | +7.72 dBm |
+| slow_cold | 3.15, 3.14 | 3.15, 3.13 | +4.26 dBm | +4.15 dBm |
+| fast_hot | 2.86, 2.91 | 3.01, 3.00 | +10.21 dBm | +10.37 dBm |
+
+The signed OIP3 lies within 0.2 dB of the rotated one at every corner. Each side's IM3 lies within
+0.5 dB of its rotated value at tt and slow_cold, but not at fast_hot, where the leakage stays 5 dB
+under the lower IM3 at -35 dBm and 19 dB under it at -25 dBm. At the upper level the IF's own
+start adds a step in the triplet and the quad, besides the limiter's (`doc/failures.md`). In the
+low-power range plain and rotated agree within 0.34 dB at every corner and level (-4.04 and
+-4.03 dBm at tt, -6.66 and -6.65 at slow_cold, -2.06 and -1.98 at fast_hot).
+
 ### What stays open
 
-At fast_hot the linear two-tone pair is rejected, and so the linear OIP3, gain and VCE rows
-print nothing there. Leakage-cancelled runs (three phases of the 1.10 GHz tone, scratch decks
-on the same netlists) put the lower IM3 at -98.0 dBm and the upper at -108.2 dBm at -35 dBm,
-and their slopes at 2.29 and 3.09, so the rejection is real and not only the floor. The cause
-is self-heating in the triplet: each unit's 4.9 ns thermal time constant lags at the 100 MHz
-envelope and adds an IM3 term with its own phase, which adds to one side and subtracts from
-the other. Switching self-heating off in the triplet alone closes the gap at tt (from 5.1 to
-0.35 dB on the first-cut netlist). At fast_hot and 3.6 V the triplet dissipates most (VCE near
-1.0 V). The same corner at 3.0 V passes with slopes of 3.12 and 3.08 and +7.8 dBm (crossings
-below). Lower-density triplet units (Nx = 4 with emitter resistance made up in rppd, so the
-design point holds) closed the gap at tt and slow_cold in scratch runs but left 2.3 dB at
-fast_hot, and the drawn triplet uses the kit's fixed Nx = 1 cell. Taking supply off the
-triplet did not help: a switched divider leg on the quad bases moved its VCE by only 0.07 V, and
-an IF bias lifted by 0.2 V in the linear range cost the triplet its own linearity (slopes out
-of window at every corner). Lower current density in the triplet, with the degeneration held,
-is the next step, and it needs the triplet drawn again. The behavioural model, which has no
-self-heating, shows that the electrical curve alone already sits at the window's edge at
-fast_hot (slopes 2.70): the outer pairs' degeneration against VT falls from 0.85 at tt to 0.58
-there. Outer tails 10 % lower would lift that slope to 2.80 but cost slow_cold about 2 dB of
-OIP3. With no OIP3 from either netlist at fast_hot, the model's agreement row has no figure
-there either; it is met at tt (0.09 dB) and slow_cold (0.61 dB).
-
-The simulator floor is set by self-heating after the LO starts (`doc/failures.md`): the
-electrical drift is gone (-143 dBm at tt with self-heating switched off), and what is left is
-the limiter and quad changing their dissipation when the LO starts.
-
-Linear OIP3 at slow_cold is +3.86 dBm, 0.86 dB above its limit, and misses the +5 dBm aim and
-the +6 dBm stretch row. The gain margin (6 dB against -1 dB) was not traded yet.
+The simulator floor of the upconvert bench (own row, -128 dBm) is -114.6 dBm at fast_hot. The
+thermal step of the limiter when the LO starts sets it, then the quad's and the followers'
+(`doc/failures.md`, with three recorded attempts), and at fast_hot it keeps each side's IM3 at
+-35 dBm 0.25 to 0.6 dB off its rotated value. The model's own linear pair at fast_hot is still
+rejected (slopes 2.70), and so the agreement row has no figure there. Linear OIP3 at slow_cold
+is +4.26 dBm, under the +6 dBm stretch row. Every first iteration of the operating point still
+ends in gmin stepping (review finding DC-7, `doc/design_review.rst`).
 
 ### Crossings
 
@@ -153,10 +165,10 @@ worst-case passives, upconvert and the low-power two-tone bench found no operati
 those options; they were run again with `signoff sim benches/crossings.toml upconvert
 twotone_lowpower --corner fast_slow_passives` under the options the sign-off now uses
 (`rshunt=1e11 gmin=1e-9`), which gave the figures in that column. Two cases stay on the
-watch list. The linear pair at ff with worst-case passives is rejected, as at fast_hot, for the
-electrothermal IM3 above. The low-power VCE at the same crossing meets 0.3 V by 0.2 mV, in the
-limiter's on side, whose tail current rises with VCC (the supply-independent limiter reference
-of review finding LP-1 is not built). The supply crossings took 23 min 22 s and 6 min 52 s of
+watch list. The linear pair at ff with worst-case passives is rejected, as fast_hot was before
+the limiter's tail stopped following VCC. The low-power VCE at the same crossing meets 0.3 V by
+0.2 mV, in the limiter's on side, whose tail current then rose with VCC. The crossings have not
+been run again on the new limiter. The supply crossings took 23 min 22 s and 6 min 52 s of
 wall time (21.1 and 19.5 min of CPU time), and the passives crossings 21 min 9 s (29.6 min of
 CPU time), each with three runs at a time.
 
@@ -190,9 +202,19 @@ writes the operating points at the supply and temperature extremes in both range
 `doc/dc_levels.md`.
 
 The LO buffer terminates the LO in 100 ohm, buffers it with emitter followers and limits it in
-one CML pair of four units a side with a 5.5 mA tail, whose gate diode runs at 2 mA so the LO's
-charge pumping cannot move it. The LO bias sits a PTAT 0.2 V below VCC to keep the limiter
-above VCE 0.3 V when hot. The PTAT bias cell has a delta-VBE core on cascoded sg13_hv mirrors
+one CML pair of eight units a side. The limiter's 5 mA tail is a VBE over an rppd, taken from a
+two-diode stack of its own and mirrored into the tail's gate diode, which runs at 2 mA so the
+LO's charge pumping cannot move it. The tail therefore does not follow VCC, and the LO swing at
+the quad bases, a tail current times an rppd load, stays near 0.34 V over supply, temperature
+and the resistor corners. The LO bias sits a PTAT 0.2 V below VCC to keep the limiter above VCE
+0.3 V when hot.
+
+When the LO starts, the limiter's units lose about 0.5 mW a side, because the loads now take
+the I^2 R that the balanced pair left in the devices. The units settle thermally with a 5 ns
+time constant, which moves the LO's phase and amplitude through the FFT window and leaks every
+output tone into its neighbouring bins, where the IM3 products are read. Eight units a side
+quarter the temperature step of the first two-unit pair, and the supply-independent tail takes
+away the extra step that 3.6 V used to bring. The PTAT bias cell has a delta-VBE core on cascoded sg13_hv mirrors
 and a start-up that kicks both the gate and the cascode line.
 
 ## Model
@@ -232,12 +254,14 @@ is caught by LVS.
 
 | command | what it does |
 |---|---|
-| `make` | the typical two-tone benches and their results table |
+| `make` | installs the missing Python packages, draws the cells where they are missing or out of date, then runs the typical two-tone benches side by side and prints their results table (`build/typical/spec/table.md`) |
 | `make test` | checks the generated files, draws the cells, runs the rule script and the measurement tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 | `make cells` | regenerates the unit arrays and the VCE probe list |
 | `make layout` | draws the quad, triplet and tails into `build/gds/` |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn cells |
 | `make dc-levels` | operating points at the supply and temperature extremes, `doc/dc_levels.md` |
+| `make self-heating` | the upconvert floor bins, gain and LO swing with self-heating switched off one cell at a time (`CORNER`), `build/self_heating/CORNER/table.md` |
+| `make rotated` | the delay-rotated two-tone runs of both ranges (`CORNER`, a comma list), IM3 without the fundamentals' leakage, `build/rotated/CORNER/rotated.md` |
 | `make crossings` | the crossings outside CI, logs in `build/crossings/` |
 | `make model-sweeps` | the model's OIP3 against input level and compression in both ranges at the three corners, CSV files and run times in `build/model_sweep/` |
 | `make plots` | the datasheet's curves, `doc/*.png`, from a sign-off run (`SIGNOFF_RUN`, default `build/signoff/gadmix`) and the model sweeps |

@@ -129,16 +129,15 @@ gates nothing.
 
 ## What stays open
 
-- Linear OIP3 at fast_hot. The pair is rejected on the extracted transistors (slopes 2.59 and
-  2.67), so the linear gain and VCE rows print nothing there either. Self-heating of the
-  triplet units adds an IM3 term that follows the 100 MHz envelope with a 4.9 ns lag. The
-  model, which has no self-heating, shows that the electrical curve alone already sits at the
-  window's edge there (2.70): the outer pairs' degeneration against VT falls from 0.85 at tt to
-  0.58 at fast_hot. The same corner at 3.0 V passes (+7.76 dBm, crossings run in the README).
-- The model's agreement at fast_hot, which needs an OIP3 from both netlists.
-- The simulator floor (own row) at -108 to -118 dBm against -128 dBm, set by self-heating of the
-  limiter and quad after the LO starts (`doc/failures.md`).
-- Linear OIP3 at slow_cold has 0.86 dB of margin and misses the stretch row.
+- The model's agreement at fast_hot. The transistors' pair is accepted there, but the model's
+  own pair is rejected (slopes 2.68 and 2.67), because the model is fitted to DC sweeps that
+  carry static self-heating and its electrical curve then sits near a cubic null.
+- The simulator floor (own row) at -114.6 to -117.2 dBm against -128 dBm, set by the thermal
+  step of the limiter, the quad and the followers when the LO starts (`doc/failures.md`). At
+  fast_hot it keeps the plain IM3 at -35 dBm within 0.6 dB of the delay-rotated value, not
+  within 0.5 dB; the signed OIP3 lies within 0.2 dB of the rotated one at every corner
+  (`make rotated`, README).
+- Linear OIP3 at slow_cold misses the stretch row.
 
 Each of these stands in `signoff/pending` with its best figure and its recorded attempts.
 

@@ -189,27 +189,87 @@ Operating points of all 60 samples in both ranges were then run with three optio
 `rshunt=1e12 gmin=1e-9` each lost one. The first is in the sign-off options. At 1 V it adds
 1 nA across each junction and 10 pA from each node to ground.
 
-## Lower and upper IM3 apart: electrothermal IM3 in the triplet
-On the first cut the upper IM3 lay 5 dB under the lower at tt. Leakage-cancelled runs (each
-level three times, with the 1.10 GHz tone at 0, 120 and 240 degrees) tried large capacitors on
-the tail, reference, bias and IF-bias nodes, ideal tail currents and a held IF bias: none moved
-the gap by more than 1.1 dB. Switching self-heating off in the triplet alone closed it from 5.1
-to 0.35 dB. Each unit's thermal time constant (4.9 ns) lags at the 100 MHz envelope, so the
-units' temperature carries an envelope term with its own phase, which adds an IM3 term of
-about -108 dBm to one side and takes it from the other. On the current netlist the sides agree
-within 0.1 dB at tt and slow_cold, but at fast_hot and 3.6 V, where the triplet units sit near
-VCE 1.0 V and dissipate most, the lower side reads -98.0 dBm against -108.2 dBm and its slope
-falls to 2.29, so the pair is rejected. At fast_hot and 3.0 V (VCE near 0.7 V) it passes.
-Two fixes were tried in scratch runs. Every triplet unit at Nx = 4, with its emitter resistance
-made up in rppd so the design point holds, closed the gap at tt and slow_cold and left 2.3 dB
-at fast_hot, and the drawn triplet uses the kit's fixed Nx = 1 cell. A switched resistor from
-each quad base to the 3 VBE node in the linear range, to take supply off the triplet above
-3.3 V, lowered the triplet's VCE by only 0.07 V at fast_hot, because the 3 VBE node is a diode
-stack at 0.4 mA and rose with the added current. Lifting the IF bias by a PTAT 0.2 V in the
-linear range (a switched rppd under its diode stack) took the triplet from VCE 1.01 to 0.87 V
-at fast_hot, but the triplet's own linearity needs that VCE: the slopes left the window at
-every corner (3.50 and 3.06 at tt, 2.97 and 2.57 at fast_hot), and at fast_hot and 3.0 V
-OIP3 fell to +2.5 dBm with a VCE of 0.27 V. It was taken back. The row stays open.
+## A mismatch sample's operating point lost with the new limiter
+With eight limiter units a side and the new tail reference, fast_hot sample 1 of the LO-leakage
+bench found no linear-range operating point under the sign-off options (`klu rshunt=1e11
+gmin=1e-9`): gmin and source stepping both failed, on nodes of the tails and the IF
+termination. We ran the operating points of all 20 samples at the three corners in both ranges
+(120 in all, scratch copies of the bench's decks with only the seed changed) under four option
+sets. `gmin=1e-10`, `rshunt=1e10` and `gmin=1e-8` each converged in all 120, `rshunt=1e12`
+lost tt sample 13 in the low-power range. The sign-off options are now `klu rshunt=1e11
+gmin=1e-10`, the weakest of the three that held.
+
+## IM3 sides read from phase-rotated runs
+The upper IM3 of the first cut lay 5 dB under the lower at tt, and at fast_hot the linear pair
+was rejected. We separated each IM3 bin from the fundamentals' leakage by running every level
+three times with the 1.10 GHz tone's phase at 0, 120 and 240 degrees (SIN's sixth argument) and
+summing the complex bins. Those runs put the sides 10 dB apart at fast_hot (lower -98.0 dBm,
+slope 2.29), and the gap closed when self-heating was switched off in the triplet, so we took it
+for an electrothermal IM3 of the triplet units. That diagnosis was wrong, and so were the three
+fixes tried against it (Nx = 4 triplet units, a quad-base tilt, a lifted IF bias). A SIN with a
+phase holds amplitude x sin(phase) before it starts, so the 120 and 240 degree runs solved their
+operating point with 0.87 of the tone's peak across the IF input. Their devices started at other
+temperatures, which then decayed through the window with the units' 4.9 ns thermal time
+constant, and the sum split the sides where the circuit does not.
+
+The tone is now turned by a delay instead, `sin(0 {vs2} 1.1g {td})` with td = (1 - phase/360)
+periods of 1.1 GHz, so the tone is zero until td and every run starts from the same operating
+point (the rotated runs' operating points equal the plain run's in every node). `make rotated`
+runs it in both ranges. On the drawn netlists at tt (`make rotated CORNER=tt` at commit 88e9580,
+extracted) the rotated linear IM3 is -102.18 and -102.13 dBm at -35 dBm tones against -101.94
+and -101.90 dBm in the plain run, and the slopes 3.06 and 3.05 against 2.98 and 2.99. The sides
+agree within 0.05 dB, and the difference between plain and rotated is the fundamentals' leakage.
+
+## Leakage of the fundamentals after the LO starts, by block
+With the IM3 sides read correctly, the linear pair at fast_hot was rejected (plain slopes 2.59
+and 2.67) by the fundamentals' leakage into the IM3 bins, not by IM3. We switched self-heating
+off block by block (`selft=0` on the block's npn13G2 lines in a copy of the upconvert run
+folder) and read the 14.0 GHz tone's leakage into the 13.9 and 14.2 GHz bins. The table comes
+from `make self-heating` on the drawn netlists of commit f4499d7 (extracted), every run starting
+from the same operating point.
+
+| self-heating off in | fast_hot linear | fast_hot low-power | tt linear | tt low-power |
+|---|---|---|---|---|
+| nothing (as drawn) | -108.4 dBm | -115.9 dBm | -115.5 dBm | -123.9 dBm |
+| every npn13G2 | -134.6 dBm | -131.2 dBm | -132.0 dBm | -127.0 dBm |
+| emitter followers (2) | -105.1 dBm | -110.7 dBm | -111.6 dBm | -118.4 dBm |
+| limiter (8) | -118.2 dBm | -122.3 dBm | -124.6 dBm | -124.5 dBm |
+| quad (40) | -110.2 dBm | -117.2 dBm | -117.3 dBm | -125.5 dBm |
+| triplet (414) | -108.7 dBm | -118.3 dBm | -116.1 dBm | -123.1 dBm |
+| tails (53) | -108.4 dBm | -115.9 dBm | -115.5 dBm | -123.9 dBm |
+| 3 VBE diodes (3) | -108.4 dBm | -115.9 dBm | -115.5 dBm | -123.9 dBm |
+| bias cell (11) | -108.3 dBm | -115.9 dBm | -115.3 dBm | -123.9 dBm |
+
+Each figure is the worse of the two bins. On the linear two-tone bench at fast_hot (`python3
+doc/self_heating.py --corner fast_hot --bench twotone_linear`, same netlists) the as-drawn pair
+is rejected (slopes 2.59 and 2.67), while with the eight limiter units alone cool it gives
+slopes of 2.90 and 2.91 and +10.87 dBm, and with every npn13G2 cool 3.01 and 2.99 and
++11.09 dBm. The limiter dominates, the quad comes next, and the
+followers' own step works against the limiter's, so cooling them alone makes it worse. When the
+limiter starts switching, its loads take the I^2 R that the balanced pair left in its units,
+about 0.6 mW a side, and the units' 4.9 ns thermal settling moves the LO's phase by about
+600 urad a kelvin and its amplitude by about 350 ppm a kelvin (a scratch run of the LO buffer
+and quad with the triplet replaced by ideal currents, limiter units at +2 K).
+
+Three changes were tried on the limiter, each read on the whole mixer at fast_hot (linear
+range, the 13.9 GHz bin, scratch copies of the upconvert run folder):
+
+1. A tail that does not follow VCC, a VBE over an rppd with the IF bias as its base: -108.5 dBm,
+   no better, because the IF bias follows the triplet's base current after the LO starts and
+   moved the tail gate by 0.5 mV. With that base held by an ideal source it gave -113.9 dBm.
+2. The same tail with a two-diode stack of its own as the base: -112.4 dBm.
+3. Then eight units a side instead of four: -114.6 dBm. This is the limiter now. The LO swing at
+   the quad bases is 0.341, 0.346 and 0.350 V at slow_cold, tt and fast_hot, where it was 0.29,
+   0.36 and 0.43 V.
+
+Variants of the third that changed the bin by under 0.5 dB: twelve units a side (-115.0 dBm),
+no tail capacitor (-114.0 dBm), followers at 2 mA (-115.1 dBm), 160 ohm loads with 20 % less
+tail current (-114.8 dBm), and a smaller quad-base coupling capacitor (-112.1 dBm with four
+units). On the new limiter, self-heating off in the limiter alone gives -120.4 dBm, in the quad
+alone -116.2 dBm and in both -122.6 dBm, so what is left is shared by the limiter, the quad and
+the followers. At the upper test level the IF's own start counts too: with one tone at -25 dBm
+the bin reads -101.4 dBm, and -103.3, -104.4 and -104.8 dBm with the limiter, the quad or the
+triplet cool. The floor row stays open with these attempts.
 
 ## Model: load transimpedance half its value
 The first load fit put each output's load at 11 ohm, and then at 22 ohm. Two causes. The AC run
