@@ -15,7 +15,7 @@ xrfp FEP GND GND rppd w=2u l=18.25u
 xrfn FEN GND GND rppd w=2u l=18.25u
 
 * limiter pair
-* Eight units a side. When the LO starts, each side's dissipation falls by about 0.5 mW,
+* Eight units a side. When the LO starts, each side's dissipation falls by about 0.6 mW,
 * because the loads take the I^2 R that the balanced pair left in the devices. The units'
 * 5 ns thermal settling then moves the LO phase and amplitude through the FFT window and
 * leaks each output tone into its neighbouring bins. Eight units a side quarter the
@@ -48,7 +48,7 @@ xrs VCC REFB GND rppd w=1u l=38u ; about 10 kohm, 0.17 mA in the stack
 xqs2 REFB REFB refm GND npn13G2 Nx=1
 xqs1 refm refm GND GND npn13G2 Nx=1
 xcs REFB GND cap_cmim w=10u l=10u
-xqr ref_c REFB ref_e GND npn13G2 Nx=1 ; 0.5 mA through 1.45 kohm at tt
+xqr ref_c REFB ref_e GND npn13G2 Nx=1 ; 0.5 mA through 1.55 kohm at tt
 xrr ref_e GND GND rppd w=2u l=12u
 * The cascode from the 3 VBE node holds the reference below VCE 1.5 V at 3.6 V.
 xmcr ref_d BASE3 ref_c GND sg13_hv_nmos w=100u l=0.5u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u
@@ -60,7 +60,7 @@ xmpo TG ref_d VCC VCC sg13_hv_pmos w=400u l=1u ng=40 as=84.8p ad=83.6p ps=490.4u
 * the gate-drain capacitance. A 0.5 mA diode let the gate drift by 0.8 mV for a few ns after
 * the LO started, which moved the LO drive and the gain by 0.02 %; at 2 mA the drift is gone
 * within a nanosecond.
-* Diode of 40 units against 110 in the tail: 5.0 mA at tt.
+* Diode of 40 units against 110 in the tail: 5.4 mA at tt.
 xmtg TG TG GND GND sg13_hv_nmos w=160u l=1u ng=40 as=30.3p ad=29.3p ps=191.5u pd=174.9u
 xmt TAIL TG GND GND sg13_hv_nmos w=440u l=1u ng=110 as=84.8p ad=83.6p ps=490.4u pd=481.8u
 * Holds the gate still against the tail's LO ripple.

@@ -368,5 +368,7 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
    * - DC-11
      - CI took 174 CPU minutes on an idle machine, which a 2-core machine barely fits.
      - moderate
-     - DC11_FIX
+     - The range-step, leakage and supply runs take coarser time steps, each checked against the
+       old step at the three corners. The whole ``.ci/run`` of commit 0a604de took 113.8 CPU
+       minutes, with no row or sample cut.
      - the README's run times

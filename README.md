@@ -32,52 +32,54 @@ curves. What is not met stands in `signoff/pending`.
 
 | row | limit | extracted tt | slow_cold | fast_hot | model tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.85 dB | 4.56 dB | 5.21 dB | | | |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.92 dBm | +3.86 dBm | rejected | +8.01 dBm | +3.25 dBm | rejected |
-| linear OIP3, stretch | >= +6 dBm | +7.92 dBm | +3.86 dBm | rejected | | | |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 2.98, 2.99 | 3.13, 3.12 | 2.59, 2.67 | 2.96, 2.95 | 3.08, 3.08 | 2.70, 2.70 |
-| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.09 dB | 0.61 dB | no figure |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -4.08 dBm | -6.96 dBm | -1.91 dBm | -5.29 dBm | -8.17 dBm | -3.06 dBm |
-| linear gain at -35 dBm | >= -1 dB | 6.33 dB | 6.00 dB | not printed | 6.58 dB | 6.19 dB | not printed |
-| low-power gain at -40 dBm | >= -1 dB | 4.73 dB | 4.41 dB | 5.12 dB | 3.94 dB | 3.52 dB | 4.34 dB |
-| output P1dB, linear (own row) | >= -7.6 dBm | | | | -2.5 dBm | -6.4 dBm | +0.3 dBm |
-| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.3 dBm | -18.1 dBm | -13.2 dBm |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.53 to 1.28 V | 0.55 to 1.40 V | not printed | | | |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.54 to 1.28 V | 0.66 to 1.42 V | 0.37 to 1.42 V | | | |
-| LO leakage, worst of 20 samples, linear | <= -32 dBm | -35.7 dBm | -37.4 dBm | -34.4 dBm | | | |
-| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -38.9 dBm | -41.6 dBm | -36.8 dBm | | | |
-| supply current, linear | <= 36 mA | 32.5 mA | | | | | |
-| supply current, low-power | <= 22 mA | 18.2 mA | | | | | |
-| range-step settling | <= 200 ns | 5.4 ns | 5.9 ns | 4.9 ns | | | |
+| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.93 dB | 4.93 dB | 4.97 dB | | | |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.93 dBm | +4.26 dBm | +10.21 dBm | +8.01 dBm | +3.28 dBm | rejected |
+| linear OIP3, stretch | >= +6 dBm | +7.93 dBm | +4.26 dBm | +10.21 dBm | | | |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.00, 3.01 | 3.15, 3.14 | 2.86, 2.91 | 2.96, 2.95 | 3.08, 3.08 | 2.68, 2.67 |
+| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.08 dB | 0.98 dB | no figure |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -4.03 dBm | -6.65 dBm | -2.05 dBm | | | |
+| IM3 slopes, low-power | 2.7 to 3.3 | 2.99, 2.96 | 2.98, 2.96 | 2.99, 2.96 | | | |
+| linear gain at -35 dBm | >= -1 dB | 6.40 dB | 6.45 dB | 6.50 dB | 6.58 dB | 6.22 dB | |
+| low-power gain at -40 dBm | >= -1 dB | 4.82 dB | 4.77 dB | 4.88 dB | | | |
+| output P1dB, linear (own row) | >= -7.6 dBm | | | | -2.5 dBm | -6.3 dBm | +0.2 dBm |
+| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.4 dBm | -18.1 dBm | -13.2 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V | | | |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.46 to 1.27 V | 0.48 to 1.30 V | 0.44 to 1.43 V | | | |
+| LO leakage, worst of 20 samples, linear | <= -32 dBm | -36.1 dBm | -38.5 dBm | -34.1 dBm | | | |
+| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -38.7 dBm | -41.0 dBm | -36.8 dBm | | | |
+| supply current, linear | <= 36 mA | 33.0 mA | | | | | |
+| supply current, low-power | <= 22 mA | 18.8 mA | | | | | |
+| range-step settling | <= 200 ns | 5.4 ns | 5.5 ns | 4.9 ns | | | |
 | bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us | | | |
-| outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.014 % | 0.015 % | | | |
+| outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.013 % | 0.014 % | | | |
 | triplet transconductance at zero input (own row) | >= 90 mS | 124 mS | 113 mS | 139 mS | | | |
-| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.36 V | 0.29 V | 0.43 V | | | |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -115.5 dBm | -118.0 dBm | -108.4 dBm | | | |
+| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.346 V | 0.341 V | 0.350 V | | | |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -117.2 dBm | -115.5 dBm | -114.6 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit 55e7af5 on this machine (SIGNOFF
-OPEN for gadmix, SIGNOFF PASS for the three drawn cells), with all 60 leakage samples run,
-except the model's low-power OIP3 and gain, which come from `make model-sweeps` at the same
-commit. A rejected pair has an IM3 slope outside 2.7 to 3.3 dB/dB, so the bench prints no OIP3,
-gain or VCE for it. The model's own pair at fast_hot lies at 2.696 and 2.697, just outside, and
-so the model's error at fast_hot has no figure. signoff's table marks the extracted figures
-"met on the schematic"; each run folder's `cells.spice` holds the three drawn cells as
-extracted by Magic.
+The figures come from `.ci/run` in a fresh clone of commit 0a604de on this machine, with an
+empty HOME (SIGNOFF OPEN for gadmix, SIGNOFF PASS for the three drawn cells, both circuit
+faults and the layout fault caught), with all 60 leakage samples run. A rejected pair has an IM3
+slope outside 2.7 to 3.3 dB/dB, so the bench prints no OIP3 for it. The model's own pair at
+fast_hot lies at 2.68 and 2.67, outside the window, and so the model's error at fast_hot has no
+figure. `make model-sweeps` was not run on this limiter, so the model's low-power columns are
+empty. signoff's table marks the extracted figures "met on the schematic"; each run folder's
+`cells.spice` holds the three drawn cells as extracted by Magic.
 
 The same rows on the schematic netlists of every cell (estimated wire loads in place of the
 drawn cells' extraction), from `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower
-upconvert --corner tt,slow_cold,fast_hot --schematic` at commit d3205d1:
+upconvert --corner tt,slow_cold,fast_hot --schematic` on the cells of commit 1235e78, under the
+earlier sign-off options (`gmin=1e-9`; not run again under `gmin=1e-10`):
 
 | row (schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| conversion gain, lower of both ranges | 5.08 dB | 5.00 dB | 5.24 dB |
-| linear OIP3 (IM3 slopes) | +7.53 dBm (3.00, 2.95) | +3.80 dBm (3.11, 3.08) | rejected (2.57, 2.59) |
-| low-power OIP3 | -3.79 dBm | -6.38 dBm | -2.27 dBm |
-| linear gain, low-power gain | 6.90 dB, 5.04 dB | 6.66 dB, 4.95 dB | not printed, 5.21 dB |
-| VCE, linear two-tone | 0.47 to 1.28 V | 0.57 to 1.41 V | not printed |
-| VCE, low-power two-tone | 0.49 to 1.28 V | 0.65 to 1.43 V | 0.35 to 1.45 V |
-| LO swing at the quad bases | 0.46 V | 0.38 V | 0.54 V |
-| simulator floor | -113.2 dBm | -119.3 dBm | -105.3 dBm |
+| conversion gain, lower of both ranges | 5.18 dB | 5.38 dB | 5.06 dB |
+| linear OIP3 (IM3 slopes) | +7.70 dBm (3.02, 2.97) | +4.27 dBm (3.12, 3.09) | +10.07 dBm (2.93, 2.86) |
+| low-power OIP3 | -3.69 dBm | -6.16 dBm | -2.05 dBm |
+| linear gain, low-power gain | 6.96 dB, 5.14 dB | 6.94 dB, 5.32 dB | 7.05 dB, 5.03 dB |
+| VCE, linear two-tone | 0.39 to 1.27 V | 0.41 to 1.29 V | 0.36 to 1.26 V |
+| VCE, low-power two-tone | 0.40 to 1.27 V | 0.43 to 1.31 V | 0.38 to 1.45 V |
+| LO swing at the quad bases | 0.44 V | 0.43 V | 0.45 V |
+| simulator floor | -115.5 dBm | -117.7 dBm | -113.1 dBm |
 
 Extraction costs about 0.5 dB of gain and a fifth of the LO swing, mostly in the quad's base
 and emitter wiring, and moves linear OIP3 by less than 0.4 dB.
@@ -202,14 +204,14 @@ writes the operating points at the supply and temperature extremes in both range
 `doc/dc_levels.md`.
 
 The LO buffer terminates the LO in 100 ohm, buffers it with emitter followers and limits it in
-one CML pair of eight units a side. The limiter's 5 mA tail is a VBE over an rppd, taken from a
+one CML pair of eight units a side. The limiter's 5.4 mA tail is a VBE over an rppd, taken from a
 two-diode stack of its own and mirrored into the tail's gate diode, which runs at 2 mA so the
 LO's charge pumping cannot move it. The tail therefore does not follow VCC, and the LO swing at
 the quad bases, a tail current times an rppd load, stays near 0.34 V over supply, temperature
 and the resistor corners. The LO bias sits a PTAT 0.2 V below VCC to keep the limiter above VCE
 0.3 V when hot.
 
-When the LO starts, the limiter's units lose about 0.5 mW a side, because the loads now take
+When the LO starts, the limiter's units lose about 0.6 mW a side, because the loads now take
 the I^2 R that the balanced pair left in the devices. The units settle thermally with a 5 ns
 time constant, which moves the LO's phase and amplitude through the FFT window and leaks every
 output tone into its neighbouring bins, where the IM3 products are read. Eight units a side
@@ -287,25 +289,28 @@ means that everything that failed is on the pending list, which `make test` prin
 
 ## Run times
 
-Wall time of one run at tt inside the `.ci/run` of commit 55e7af5, with up to eight runs
-sharing eight cores and one ngspice thread each (KLU solver):
+Wall time of one run at tt inside the `.ci/run` of commit 0a604de, with up to eight runs
+sharing eight cores and one ngspice thread each (KLU solver), taken from the run folders' file
+times:
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each) | 414 s, 403 s |
-| model (block runs, model two-tone and the transistors' linear two-tone) | 396 s |
-| upconvert (two 12 ns runs) | 400 s |
-| range_step (two 60 ns and two 300 ns runs) | 494 s |
-| lo_leakage, one mismatch sample (two 3 ns runs) | 54 s |
-| supply | 60 s |
-| model_figures (block runs, model two-tone and both compression sweeps) | 44 s |
-| gm_sweep, startup, tail_off | 13 s, 4 s, 2 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each) | 479 s, 467 s |
+| model (block runs, model two-tone and the transistors' linear two-tone) | 327 s |
+| upconvert (two 12 ns runs) | 489 s |
+| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 60 s |
+| lo_leakage, one mismatch sample (two 3 ns runs, 2.5 ps step) | 28 s |
+| supply (5 ps step) | 25 s |
+| model_figures (block runs, model two-tone and both compression sweeps) | 33 s |
+| gm_sweep, startup, tail_off | 12 s, 3 s, 1 s |
 
 The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
 60 leakage samples, the model benches and both planted circuit faults, and the three drawn
-cells with the planted layout fault) took 25 min 33 s of wall time and 173.9 min of CPU time
-(user 172.8 min, sys 1.1 min) on this 8-core machine, with nothing else running; the gadmix
-specification rows took 1383 s of it and the two circuit faults 76 s. The model added about
-30 min of CPU time, nearly all of it the transistors' own two-tone at three corners. On a
-2-core machine the CPU time comes to about 87 minutes of wall time. `make model-sweeps` took
-1 min 45 s of wall time (4.3 min of CPU time) for the three corners.
+cells with the planted layout fault) took 20 min 36 s of wall time and 113.8 min of CPU time
+(user 112.8 min, sys 0.9 min) on this 8-core machine, with an empty HOME; the gadmix
+specification rows took 1086 s of it and the two circuit faults 80 s. On a 2-core
+machine the CPU time comes to about 57 minutes of wall time. The range-step, leakage and
+supply runs were shortened from 10 ps, 1 ps and 1 ps steps at reltol 1e-4: each bench's comment
+gives the comparison runs behind its step. That took
+the CI from 173.9 to 113.8 CPU minutes with every row and sample kept. `make model-sweeps` was
+not run on the new limiter; on commit 55e7af5 it took 1 min 45 s of wall time.

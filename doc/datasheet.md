@@ -47,7 +47,7 @@ The IF and LO inputs are meant to be AC coupled. The DC levels come from `doc/dc
 | IF | 1.00 to 1.10 GHz, from a 100 ohm differential source |
 | LO | 13 GHz sine, 0 dBm available from 100 ohm differential |
 | output load | 100 ohm differential, 50 fF a side |
-| supply current | 32.5 mA linear, 18.2 mA low-power (3.3 V, tt) |
+| supply current | 33.0 mA linear, 18.8 mA low-power (3.3 V, tt) |
 
 Conversion gain is the output power into the load over the available power of the source.
 
@@ -57,18 +57,18 @@ Every figure below names the run that made it. Three corners are signed off: tt 
 27 C), slow_cold (ss with worst-case passives and HBTs, 3.0 V, -40 C) and fast_hot (ff with
 best-case passives and HBTs, 3.6 V, 85 C).
 
-- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit 55e7af5. Its mixer netlist
+- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit 0a604de. Its mixer netlist
   holds the quad, the triplet and the tails as extracted from their drawn layout (capacitance
   only) and the other five cells as schematics. signoff's own table marks these figures "met on
   the schematic"; each run folder's `cells.spice` holds the three drawn cells as extracted by
   Magic.
 - Schematic: `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower upconvert
-  --corner tt,slow_cold,fast_hot --schematic` at commit d3205d1, every cell from its
-  schematic with estimated wire loads. Since that commit the cells have changed only in one
-  comment.
+  --corner tt,slow_cold,fast_hot --schematic` on the cells of commit 1235e78 (the same cells as
+  the sign-off run), every cell from its schematic with estimated wire loads.
 - Model: the behavioural model with its parameters from block runs at the same corner, from the
-  `model` and `model_figures` benches of the sign-off run and from `make model-sweeps` at
-  commit 55e7af5.
+  `model` and `model_figures` benches of the sign-off run. The model sweeps and the curves below
+  come from `make model-sweeps` at commit 55e7af5, before the limiter change, and were not run
+  again.
 
 ## Performance
 
@@ -79,30 +79,28 @@ parentheses.
 
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.92 dBm | +3.86 dBm | rejected (2.59, 2.67) |
-| | | sch | +7.53 dBm | +3.80 dBm | rejected (2.57, 2.59) |
-| | | mod | +8.01 dBm | +3.25 dBm | rejected (2.70, 2.70) |
-| low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -4.08 dBm | -6.96 dBm | -1.91 dBm |
-| | | sch | -3.79 dBm | -6.38 dBm | -2.27 dBm |
-| | | mod | -5.29 dBm | -8.17 dBm | -3.06 dBm |
-| model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | 0.09 dB | 0.61 dB | no figure (both pairs rejected) |
-| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 6.33 dB | 6.00 dB | not printed |
-| | | sch | 6.90 dB | 6.66 dB | not printed |
-| | | mod | 6.58 dB | 6.19 dB | not printed |
-| conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 4.73 dB | 4.41 dB | 5.12 dB |
-| | | sch | 5.04 dB | 4.95 dB | 5.21 dB |
-| | | mod | 3.94 dB | 3.52 dB | 4.34 dB |
-| conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.85 dB | 4.56 dB | 5.21 dB |
-| | | sch | 5.08 dB | 5.00 dB | 5.24 dB |
-| VCE of every npn13G2, linear two-tone | 0.3 to 1.5 V | ext | 0.53 to 1.28 V | 0.55 to 1.40 V | not printed |
-| | | sch | 0.47 to 1.28 V | 0.57 to 1.41 V | not printed |
-| VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.54 to 1.28 V | 0.66 to 1.42 V | 0.37 to 1.42 V |
-| | | sch | 0.49 to 1.28 V | 0.65 to 1.43 V | 0.35 to 1.45 V |
-| LO leakage, no IF, worst of 20 mismatch samples, linear | <= -32 dBm | ext | -35.7 dBm | -37.4 dBm | -34.4 dBm |
-| LO leakage, no IF, worst of 20 mismatch samples, low-power | <= -32 dBm | ext | -38.9 dBm | -41.6 dBm | -36.8 dBm |
-| supply current at 3.3 V, linear | <= 36 mA | ext | 32.5 mA | | |
-| supply current at 3.3 V, low-power | <= 22 mA | ext | 18.2 mA | | |
-| gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.9 ns | 4.9 ns |
+| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.93 dBm | +4.26 dBm | +10.21 dBm |
+| | | sch | +7.70 dBm | +4.27 dBm | +10.07 dBm |
+| | | mod | +8.01 dBm | +3.28 dBm | rejected (2.68, 2.67) |
+| low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -4.03 dBm | -6.65 dBm | -2.05 dBm |
+| | | sch | -3.69 dBm | -6.16 dBm | -2.05 dBm |
+| model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | 0.08 dB | 0.98 dB | no figure (model pair rejected) |
+| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 6.40 dB | 6.45 dB | 6.50 dB |
+| | | sch | 6.96 dB | 6.94 dB | 7.05 dB |
+| | | mod | 6.58 dB | 6.22 dB | not printed |
+| conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 4.82 dB | 4.77 dB | 4.88 dB |
+| | | sch | 5.14 dB | 5.32 dB | 5.03 dB |
+| conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.93 dB | 4.93 dB | 4.97 dB |
+| | | sch | 5.18 dB | 5.38 dB | 5.06 dB |
+| VCE of every npn13G2, linear two-tone | 0.3 to 1.5 V | ext | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V |
+| | | sch | 0.39 to 1.27 V | 0.41 to 1.29 V | 0.36 to 1.26 V |
+| VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.46 to 1.27 V | 0.48 to 1.30 V | 0.44 to 1.43 V |
+| | | sch | 0.40 to 1.27 V | 0.43 to 1.31 V | 0.38 to 1.45 V |
+| LO leakage, no IF, worst of 20 mismatch samples, linear | <= -32 dBm | ext | -36.1 dBm | -38.5 dBm | -34.1 dBm |
+| LO leakage, no IF, worst of 20 mismatch samples, low-power | <= -32 dBm | ext | -38.7 dBm | -41.0 dBm | -36.8 dBm |
+| supply current at 3.3 V, linear | <= 36 mA | ext | 33.0 mA | | |
+| supply current at 3.3 V, low-power | <= 22 mA | ext | 18.8 mA | | |
+| gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.5 ns | 4.9 ns |
 | bias start-up after 10 ns and 100 us supply ramps | <= 10 us | ext | 0.48 us | 0.48 us | 0.48 us |
 
 The specification asks for LO leakage, supply current, range settling and VCE on the schematic.
@@ -113,19 +111,19 @@ The project's own rows, from the same runs:
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | triplet transconductance at zero input | >= 90 mS | ext | 124 mS | 113 mS | 139 mS |
-| LO swing at the quad bases, peak differential, smaller range | >= 0.25 V | ext | 0.36 V | 0.29 V | 0.43 V |
-| outer tail current in the low-power range | <= 1 % | ext | 0.014 % | 0.014 % | 0.015 % |
-| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -115.5 dBm | -118.0 dBm | -108.4 dBm |
-| model linear OIP3 | >= +3 dBm | mod | +8.01 dBm | +3.25 dBm | rejected (2.70, 2.70) |
-| model output P1dB, linear | >= -7.6 dBm | mod | -2.5 dBm | -6.4 dBm | +0.3 dBm |
-| model output P1dB, low-power | >= -21.6 dBm | mod | -15.3 dBm | -18.1 dBm | -13.2 dBm |
+| LO swing at the quad bases, peak differential, smaller range | >= 0.25 V | ext | 0.346 V | 0.341 V | 0.350 V |
+| outer tail current in the low-power range | <= 1 % | ext | 0.014 % | 0.013 % | 0.014 % |
+| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -117.2 dBm | -115.5 dBm | -114.6 dBm |
+| model linear OIP3 | >= +3 dBm | mod | +8.01 dBm | +3.28 dBm | rejected (2.68, 2.67) |
+| model output P1dB, linear | >= -7.6 dBm | mod | -2.5 dBm | -6.3 dBm | +0.2 dBm |
+| model output P1dB, low-power | >= -21.6 dBm | mod | -15.4 dBm | -18.1 dBm | -13.2 dBm |
 
 The P1dB rows hold each range no lower than a pure cubic with the specified OIP3 would
 compress (10.6 dB under its OIP3).
 
 Stretch row: linear OIP3 of at least +6 dBm, extracted, at every corner. It is met at tt
-(+7.92 dBm extracted) and missed at slow_cold (+3.86 dBm); at fast_hot the pair is rejected. It
-gates nothing.
+(+7.93 dBm extracted) and fast_hot (+10.21 dBm) and missed at slow_cold (+4.26 dBm). It gates
+nothing.
 
 ## What stays open
 
@@ -142,6 +140,9 @@ gates nothing.
 Each of these stands in `signoff/pending` with its best figure and its recorded attempts.
 
 ## Curves
+
+The curves come from the sign-off run of commit 55e7af5 and its model sweeps, before the
+limiter's tail stopped following VCC, and were not drawn again for this limiter.
 
 ![Triplet transconductance](gm_curve.png)
 
@@ -206,7 +207,8 @@ The model then runs the two-tone benches' own deck body (`benches/twotone.inc`, 
 load and levels) and the same measurement code. Its pair-state nodes need reltol 1e-7, where the
 transistor benches run at 1e-5.
 
-Parameters that the sign-off run's `model` bench found (`model` bench log at each corner):
+Parameters that the sign-off run's `model` bench found (`model` bench log at each corner, commit
+0a604de):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -218,7 +220,7 @@ Parameters that the sign-off run's `model` bench found (`model` bench log at eac
 | R_E centre, outer | 2.48, 3.18 ohm | 2.91, 4.52 ohm | 2.07, 2.01 ohm |
 | alpha | 1.000 | 1.000 | 1.001 |
 | R_IF, C_IF | 100.2 ohm, 586 fF | 108.7 ohm, 627 fF | 92.1 ohm, 552 fF |
-| R_LO, g_LO | 100.3 ohm, 0.82 | 108.8 ohm, 0.64 | 91.8 ohm, 1.02 |
+| R_LO, g_LO | 100.5 ohm, 0.78 | 109.1 ohm, 0.73 | 92.0 ohm, 0.84 |
 | R_L, f_L | 78.1 ohm, 17.0 GHz | 84.9 ohm, 14.9 GHz | 71.4 ohm, 19.6 GHz |
 | fit residual, rms of the swing | 0.05 % | 0.04 % | 0.04 % |
 
