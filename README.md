@@ -259,7 +259,7 @@ is caught by LVS.
 | `make` | installs the missing Python packages, draws the cells where they are missing or out of date, then runs the typical two-tone benches side by side and prints their results table (`build/typical/spec/table.md`) |
 | `make test` | checks the generated files, draws the cells, runs the rule script and the measurement tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 | `make cells` | regenerates the unit arrays and the VCE probe list |
-| `make layout` | draws the quad, triplet and tails into `build/gds/` |
+| `make layout` | draws the quad, triplet and tails into `build/gds/` where they are missing or older than their netlist or the layout script |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn cells |
 | `make dc-levels` | operating points at the supply and temperature extremes, `doc/dc_levels.md` |
 | `make self-heating` | the upconvert floor bins, gain and LO swing with self-heating switched off one cell at a time (`CORNER`), `build/self_heating/CORNER/table.md` |
@@ -299,7 +299,7 @@ times:
 | model (block runs, model two-tone and the transistors' linear two-tone) | 327 s |
 | upconvert (two 12 ns runs) | 489 s |
 | range_step (two 60 ns and two 300 ns runs, 100 ps step) | 60 s |
-| lo_leakage, one mismatch sample (two 3 ns runs, 2.5 ps step) | 28 s |
+| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 28 s |
 | supply (5 ps step) | 25 s |
 | model_figures (block runs, model two-tone and both compression sweeps) | 33 s |
 | gm_sweep, startup, tail_off | 12 s, 3 s, 1 s |
@@ -313,4 +313,6 @@ machine the CPU time comes to about 57 minutes of wall time. The range-step, lea
 supply runs were shortened from 10 ps, 1 ps and 1 ps steps at reltol 1e-4: each bench's comment
 gives the comparison runs behind its step. That took
 the CI from 173.9 to 113.8 CPU minutes with every row and sample kept. `make model-sweeps` was
-not run on the new limiter; on commit 55e7af5 it took 1 min 45 s of wall time.
+not run on the new limiter; on commit 55e7af5 it took 1 min 45 s of wall time. `make` in a fresh
+clone of commit 1dc7660 with an empty HOME drew the three cells, ran both typical two-tone benches
+side by side and printed their table in 5 min 5 s of wall time.
