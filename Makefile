@@ -11,8 +11,8 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 all: typical
 
 # Python packages that the project imports, each installed only where its import fails
-# (numpy comes with scipy)
-PYTHON_MODULES := scipy:scipy pytest:pytest klayout.db:klayout
+# (numpy comes with scipy); the layout scripts run under PYTHON_EXE, so klayout is checked there
+PYTHON_MODULES := scipy:scipy pytest:pytest
 setup:
 	@missing=; for entry in $(PYTHON_MODULES); do \
 	  $(PYTHON) -c "import $${entry%%:*}" 2>/dev/null || missing="$$missing $${entry#*:}"; \
@@ -20,6 +20,8 @@ setup:
 	if [ -n "$$missing" ]; then \
 	  echo "$(PYTHON) -m pip install --quiet$$missing"; $(PYTHON) -m pip install --quiet $$missing; \
 	fi
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	  { echo "$(PYTHON_EXE) -m pip install --quiet klayout"; $(PYTHON_EXE) -m pip install --quiet klayout; }
 
 # Typical two-tone benches side by side and their results table
 typical: setup check-generated $(GDS)

@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 from gadmix_measure.common import MeasureError  # noqa: E402
 from gadmix_measure.netlist import devices, read_netlist, strip_comment  # noqa: E402
 from gadmix_measure.raw import read_plot  # noqa: E402
-from gadmix_measure.twotone import measure_products  # noqa: E402
+from gadmix_measure.twotone import SlopeRejected, intercept, measure_products  # noqa: E402
+from gadmix_measure.upconvert import RANGES, lo_swing_figures, upconvert_figures  # noqa: E402
 
 # Each variant lists (cell, instance names); None takes every npn13G2 of the cell, "*" every cell
 VARIANTS = {
@@ -36,7 +37,9 @@ BENCHES = {
     "upconvert": ("upconvert_linear.raw", "upconvert_lowpower.raw"),
     "twotone_linear": ("twotone_lo.raw", "twotone_hi.raw"),
 }
-UPCONVERT_POST = ["--pin", "-35", "--lo-nodes", "v(xdut.qbp)", "v(xdut.qbn)", "--bins"]
+UPCONVERT_PIN = -35.0
+FLOOR_HZ = (13.90e9, 14.20e9)
+QUAD_BASES = ("v(xdut.qbp)", "v(xdut.qbn)")
 TWOTONE_PINS = (-35.0, -25.0)
 LO_HZ = 13e9
 IF_HZ = (1.00e9, 1.10e9)
@@ -205,44 +208,29 @@ def run_ngspice(command, folder, spiceinit, raws, nodes):
     return minutes
 
 
-def figures(text):
-    result = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise RunError(f"unparsed line {line!r}")
-        result[match.group(1)] = float(match.group(2))
+def measure_upconvert(folder):
+    plots = {name: read_plot(folder / raw) for name, raw in zip(RANGES, BENCHES["upconvert"])}
+    result = upconvert_figures(plots, UPCONVERT_PIN, LO_HZ, IF_HZ[0], FLOOR_HZ, bins=True)
+    result.update(lo_swing_figures(plots, LO_HZ, *QUAD_BASES))
     return result
 
 
-def measure_upconvert(folder):
-    command = [sys.executable, "-m", "gadmix_measure.upconvert", "--dir", str(folder), *UPCONVERT_POST]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RunError(f"{folder}: {done.stderr.strip()}")
-    return figures(done.stdout)
-
-
 def measure_twotone(folder):
-    """OIP3 and slopes from the post command, or its rejection and the slopes it names, and each level's products."""
-    command = [sys.executable, "-m", "gadmix_measure.twotone", "--dir", str(folder),
-               "--pin", *(str(pin) for pin in TWOTONE_PINS)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode == 0:
-        result = figures(done.stdout)
-        result["message"] = ""
-    else:
-        message = done.stderr.strip()
-        match = re.search(r"IM3 slope outside .*\(lower side (\S+), upper side (\S+)\)", message)
-        if not match:
-            raise RunError(f"{folder}: {message}")
-        result = {"im3_slope_low_side": float(match.group(1)), "im3_slope_high_side": float(match.group(2)),
-                  "oip3_dbm": None, "message": message.removeprefix("twotone: ")}
+    """Each level's products, both IM3 slopes, and the OIP3 or the reason the pair gives none."""
+    low, high = (measure_products(read_plot(folder / raw), LO_HZ, *IF_HZ) for raw in BENCHES["twotone_linear"])
+    step = TWOTONE_PINS[1] - TWOTONE_PINS[0]
+    result = {
+        TWOTONE_PINS[0]: low,
+        TWOTONE_PINS[1]: high,
+        "im3_slope_low_side": (high.im3_lower - low.im3_lower) / step,
+        "im3_slope_high_side": (high.im3_upper - low.im3_upper) / step,
+        "oip3_dbm": None,
+        "message": "",
+    }
     try:
-        for level, raw in zip(TWOTONE_PINS, BENCHES["twotone_linear"]):
-            result[level] = measure_products(read_plot(folder / raw), LO_HZ, *IF_HZ)
-    except MeasureError as error:
-        raise RunError(f"{folder}: {error}") from None
+        result["oip3_dbm"] = intercept(low, high, *TWOTONE_PINS)["oip3_dbm"]
+    except SlopeRejected as error:
+        result["message"] = str(error)
     return result
 
 

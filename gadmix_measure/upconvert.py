@@ -50,8 +50,7 @@ def figures(arguments):
     folder = run_folder(arguments.dir)
     plots = {name: read_plot(folder / f"upconvert_{name}.raw") for name in RANGES}
     result = upconvert_figures(plots, arguments.pin, arguments.lo_ghz * 1e9, arguments.if_ghz * 1e9,
-                               [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn,
-                               bins=arguments.bins)
+                               [value * 1e9 for value in arguments.floor_ghz], arguments.outp, arguments.outn)
     if arguments.lo_nodes:
         result.update(lo_swing_figures(plots, arguments.lo_ghz * 1e9, *arguments.lo_nodes))
     return result
@@ -64,7 +63,6 @@ def main():
     command.add_argument("--if-ghz", type=float, default=1.00)
     command.add_argument("--floor-ghz", nargs="+", type=float, default=[13.90, 14.20],
                          help="output bins that hold no real product of one IF tone")
-    command.add_argument("--bins", action="store_true", help="also print each range's power in every floor bin")
     command.add_argument("--outp", default="v(outp)")
     command.add_argument("--outn", default="v(outn)")
     command.add_argument("--lo-nodes", nargs=2, metavar=("POSITIVE", "NEGATIVE"),
