@@ -54,6 +54,12 @@ build/gds/%.gds: layout/draw.py cells/%.sp | setup
 rules: setup $(GDS)
 	$(PYTHON_EXE) layout/rules.py $(GDS)
 
+# Floorplan sketch of the core from the drawn cells, with the wire-load estimates of the nets
+# between blocks (doc/floorplan.png; the printed lines go into cells/gadmix.sp)
+.PHONY: floorplan
+floorplan: setup $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) doc/floorplan.py
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 

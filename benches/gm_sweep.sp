@@ -1,5 +1,6 @@
 gadmix triplet DC transfer, both ranges
-.param range_v={vdd}
+.param range_on=1
+.param range_v={vdd*range_on}
 
 * Bias, range control and tails are the real cells, so the tails carry what they
 * carry in the mixer. The collectors are held where the quad holds them.
@@ -27,13 +28,24 @@ vholdn vcn 0 {vdd-1.75}
 * solver holds it; a DC sweep is short, so its speed does not matter here.
 .option sparse
 
+* The specified sweeps keep every unit at its own static temperature; the isothermal
+* ones (self-heating off in every npn13G2) show the curve that a 1 GHz signal sees.
 .control
 set filetype=binary
 save i(vcp) i(vcn)
 dc vin -0.4 0.4 2m
 write gm_linear.raw
-alterparam range_v = 0
+alterparam range_on = 0
 reset
 dc vin -0.4 0.4 2m
 write gm_lowpower.raw
+
+alterparam npn13g2 selft = 0
+reset
+dc vin -0.4 0.4 2m
+write gm_lowpower_isothermal.raw
+alterparam range_on = 1
+reset
+dc vin -0.4 0.4 2m
+write gm_linear_isothermal.raw
 .endc

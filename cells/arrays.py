@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Types out the regular unit arrays (triplet, quad, tails) as SPICE subcircuits."""
+import math
 import pathlib
 import sys
 
@@ -7,11 +8,15 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # triplet sizing
 CENTRE_UNITS = 48
-OUTER_SMALL_UNITS = 5
-AREA_RATIO = 28
-# 87.5 ohm on each centre unit, found by two-tone sweeps of the triplet at the three
-# corners: the IM3 slope stays at 2.94 to 3.21 with IIP3 no lower than -3.2 dBm
-CENTRE_EMITTER_RESISTOR = "w=6u l=1.77u"
+OUTER_SMALL_UNITS = 12
+AREA_RATIO = 11
+# 160 ohm on each centre unit and 72 ohm on every outer unit, beside 28.5 ohm of the unit's own
+# emitter at 27 C. The rppd carry most of every pair's degeneration and follow the tails' rppd
+# over corners, where the units' own part would not, so each pair's R_E I / V_T holds within
+# 10 % of tt. Found on isothermal sweeps and two-tone runs of the mixer at the three corners,
+# with the IM3 slope at 3.1 to 3.2 everywhere.
+CENTRE_EMITTER_RESISTOR = "w=6u l=3.43u"
+OUTER_EMITTER_RESISTOR = "w=6u l=1.39u"
 
 # tail mirrors: the same current a unit in reference and tail, so no VBE difference moves the ratio
 CENTRE_TAIL_UNITS = 16
@@ -52,36 +57,44 @@ def unit_over_resistor(name, collector, base, emitter, size):
             f"xr{name} {name} {emitter} GND rppd {size}"]
 
 
+# Units a triplet row, about. A return track tied at both ends must widen with the square of
+# the units in its row, and all of its width passes under the collector lines.
+ROW_UNITS = 24
+
+
 def triplet():
     big = AREA_RATIO * OUTER_SMALL_UNITS
+    outer_rows = math.ceil((big + OUTER_SMALL_UNITS) / ROW_UNITS)
+    centre_rows = math.ceil(2 * CENTRE_UNITS / ROW_UNITS)
     lines = header("triplet", "CP CN IFP IFN EC EA EB GND")
     lines += [
         f"* Centre pair of {CENTRE_UNITS} units a side: its offset sets the LO leakage, and the",
         "* mismatch falls only as the square root of the unit count (16 units missed -32 dBm).",
         "",
-        "* Each centre unit has its own emitter resistor, so the pair keeps the degeneration that",
-        "* its equiripple point was found with while the extra units cut its offset.",
+        "* Each centre unit has its own emitter resistor, so the pair's degeneration does not",
+        "* depend on the unit count that its offset asks for.",
         "",
         "* centre pair",
         *resistor_units("c1", CENTRE_UNITS, "CP", "IFP", "EC", CENTRE_EMITTER_RESISTOR),
         *resistor_units("c2", CENTRE_UNITS, "CN", "IFN", "EC", CENTRE_EMITTER_RESISTOR),
         "",
         f"* Outer pairs of {big}:{OUTER_SMALL_UNITS} units (area ratio {AREA_RATIO}), wired so that pair A",
-        "* is offset by +VT ln A and pair B by -VT ln A. The small side's emitter resistance",
-        f"* ({OUTER_SMALL_UNITS} units) skews the outer curves and keeps the IM3 slope near 3 at every corner.",
+        "* is offset by +VT ln A and pair B by -VT ln A. Every unit sits over its own rppd. On the",
+        f"* small side ({OUTER_SMALL_UNITS} units) those carry the skew of the outer curves, which then tracks",
+        "* the tails, so the IM3 slope stays near 3.15 at every corner.",
         "",
         "* outer pair A",
-        *units("qa1", big, "CP", "IFP", "EA"),
-        *units("qa2", OUTER_SMALL_UNITS, "CN", "IFN", "EA"),
+        *resistor_units("a1", big, "CP", "IFP", "EA", OUTER_EMITTER_RESISTOR),
+        *resistor_units("a2", OUTER_SMALL_UNITS, "CN", "IFN", "EA", OUTER_EMITTER_RESISTOR),
         "",
         "* outer pair B",
-        *units("qb1", OUTER_SMALL_UNITS, "CP", "IFP", "EB"),
-        *units("qb2", big, "CN", "IFN", "EB"),
+        *resistor_units("b1", OUTER_SMALL_UNITS, "CP", "IFP", "EB", OUTER_EMITTER_RESISTOR),
+        *resistor_units("b2", big, "CN", "IFN", "EB", OUTER_EMITTER_RESISTOR),
         "",
         "* layout dummies at the row ends of each block",
-        *dummy_units("qda", ("EA",) * 5, ("CP", "CN")),
-        *dummy_units("qdc", ("EC",) * 4, ("CP", "CN")),
-        *dummy_units("qdb", ("EB",) * 5, ("CP", "CN")),
+        *dummy_units("qda", ("EA",) * outer_rows, ("CP", "CN")),
+        *dummy_units("qdc", ("EC",) * centre_rows, ("CP", "CN")),
+        *dummy_units("qdb", ("EB",) * outer_rows, ("CP", "CN")),
         ".ends triplet",
     ]
     return lines

@@ -16,4 +16,26 @@ xlo VCC LOP LON LOB IFB VLS QBP QBN GND lo_buffer
 xquad CP CN QBP QBN OUTP OUTN GND quad
 xloads VCC OUTP OUTN GND loads
 
+* wire loads from the floorplan sketch
+* Estimates for the runs between blocks (doc/floorplan.md), to be removed once a top level is
+* drawn. QBP and QBN have none here, because the LO buffer's own 20 fF exceeds their runs.
+xcw_cp CP GND cparasitic c=1.6f
+xcw_cn CN GND cparasitic c=1.3f
+xcw_outp OUTP GND cparasitic c=1.1f
+xcw_outn OUTN GND cparasitic c=1.4f
+xcw_ifp IFP GND cparasitic c=13.9f
+xcw_ifn IFN GND cparasitic c=0.8f
+xcw_ec EC GND cparasitic c=1.3f
+xcw_ea EA GND cparasitic c=8.7f
+xcw_eb EB GND cparasitic c=9.0f
+xcw_rc RC GND cparasitic c=5.5f
+xcw_ro RO GND cparasitic c=4.9f
+xcw_rob ROB GND cparasitic c=1.6f
+xcw_vbn VBN GND cparasitic c=4.5f
+xcw_ioa IOA GND cparasitic c=4.6f
+xcw_iob IOB GND cparasitic c=4.6f
+xcw_ifb IFB GND cparasitic c=37.4f
+xcw_lob LOB GND cparasitic c=37.2f
+xcw_vls VLS GND cparasitic c=23.0f
+
 .ends gadmix

@@ -7,6 +7,7 @@ from .common import MeasureError, main_guard, parser, run_folder, temperature_c,
 from .raw import read_plot
 
 RANGES = ("linear", "lowpower")
+ISOTHERMAL = tuple(f"{name}_isothermal" for name in RANGES)
 
 
 def transconductance(vin, idiff):
@@ -88,12 +89,17 @@ def equiripple_ratio(area_ratio):
 
 
 def gm_figures(sweeps, area_ratio, tail_ratio, vt):
-    """Figures and curve table; sweeps maps a range name to (vin, idiff)."""
-    curves = {name: transconductance(*sweeps[name]) for name in RANGES}
+    """Figures and curve table; sweeps maps a range name to (vin, idiff), and may add the
+    isothermal sweeps of both ranges beside the specified ones."""
+    names = RANGES + tuple(name for name in ISOTHERMAL if name in sweeps)
+    curves = {name: transconductance(*sweeps[name]) for name in names}
     vin, linear = curves["linear"]
-    lowpower = np.interp(vin, *curves["lowpower"], left=np.nan, right=np.nan)
-    if np.any(np.isnan(lowpower)):
-        raise MeasureError("the low-power sweep does not cover the linear sweep's range")
+    others = {}
+    for name in names[1:]:
+        others[name] = np.interp(vin, *curves[name], left=np.nan, right=np.nan)
+        if np.any(np.isnan(others[name])):
+            raise MeasureError(f"the {name.replace('_', ' ')} sweep does not cover the linear sweep's range")
+    lowpower = others["lowpower"]
 
     # The ideal curve carries the linear sweep's full swing, which needs both ends saturated.
     ends = max(abs(linear[0]), abs(linear[-1]))
@@ -112,26 +118,37 @@ def gm_figures(sweeps, area_ratio, tail_ratio, vt):
         "ripple_linear_db": ripple_db(vin, linear),
         "ideal_ripple_db": ripple_db(vin, ideal),
     }
-    table = np.column_stack([vin, linear, lowpower, ideal])
-    return result, table
+    columns = [vin, linear, lowpower, ideal]
+    if "linear_isothermal" in others:
+        isothermal = others["linear_isothermal"]
+        result["gm_linear_isothermal_ms"] = 1e3 * value_at(vin, isothermal)
+        result["ripple_linear_isothermal_db"] = ripple_db(vin, isothermal)
+    if "lowpower_isothermal" in others:
+        result["gm_lowpower_isothermal_ms"] = 1e3 * value_at(vin, others["lowpower_isothermal"])
+    columns += [others[name] for name in ISOTHERMAL if name in others]
+    return result, np.column_stack(columns)
+
+
+def table_header(names):
+    return ",".join(["vin", "gm_linear", "gm_lowpower", "gm_ideal"] + [f"gm_{name}" for name in names])
 
 
 def figures(arguments):
     folder = run_folder(arguments.dir)
     sweeps = {}
-    for name in RANGES:
+    for name in RANGES + ISOTHERMAL:
         plot = read_plot(folder / f"gm_{name}.raw")
         sweeps[name] = (plot.scale, plot.vector(arguments.positive) - plot.vector(arguments.negative))
     tail_ratio = arguments.tail_ratio if arguments.tail_ratio is not None else equiripple_ratio(arguments.area_ratio)
     vt = thermal_voltage(temperature_c(arguments.temp_c))
     result, table = gm_figures(sweeps, arguments.area_ratio, tail_ratio, vt)
-    np.savetxt(folder / "gm_curve.csv", table, delimiter=",", header="vin,gm_linear,gm_lowpower,gm_ideal",
+    np.savetxt(folder / "gm_curve.csv", table, delimiter=",", header=table_header(ISOTHERMAL),
                comments="", fmt="%.9g")
     return result
 
 
 def main():
-    command = parser("triplet gm curve from gm_linear.raw and gm_lowpower.raw")
+    command = parser("triplet gm curve from gm_linear.raw, gm_lowpower.raw and their isothermal sweeps")
     command.add_argument("--positive", default="i(vcp)", help="current into the positive collector")
     command.add_argument("--negative", default="i(vcn)", help="current into the negative collector")
     command.add_argument("--area-ratio", type=float, required=True, help="outer pairs' emitter-area ratio A")

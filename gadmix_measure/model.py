@@ -69,7 +69,7 @@ FITTED = ("thermal_voltage", "offset_centre", "offset_outer_a", "offset_outer_b"
           "emitter_resistance_centre", "emitter_resistance_outer", "alpha")
 
 
-def fit_triplet(sweeps, tails, temperature_c, area_ratio=28.0):
+def fit_triplet(sweeps, tails, temperature_c, area_ratio):
     """Fit VT, pair offsets, emitter resistances and alpha to both ranges' DC transfer.
 
     sweeps and tails map a range name to (vin, idiff) and to the three tail currents.
@@ -233,11 +233,17 @@ class Runner:
         lines.append(f"osdi {osdi}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def compose(self, bench, name, preamble=(), kit=True):
-        """The bench deck with the corner header, netlist and preamble after its title line."""
+    def compose(self, bench, name, preamble=(), kit=True, control=()):
+        """The bench deck with the corner header, netlist and preamble after its title line, and
+        the control lines first in its control section."""
         text = (self.root / bench).read_text().splitlines()
         if not text:
             raise MeasureError(f"{bench} is empty")
+        if control:
+            starts = [k for k, line in enumerate(text) if re.match(r"\s*\.control\b", line, re.IGNORECASE)]
+            if len(starts) != 1:
+                raise MeasureError(f"{bench} needs one control section for {control[0]!r}")
+            text[starts[0] + 1:starts[0] + 1] = list(control)
         lines = [text[0]]
         if kit:
             if not (self.header and self.netlist):
@@ -316,9 +322,13 @@ def tails_of(values, path):
         raise MeasureError(f"{path}: no {missing} printed") from None
 
 
-def block_parameters(runner, temperature_c):
-    """Every model parameter, from the block runs at this corner."""
-    deck = runner.compose("benches/model_triplet.sp", "triplet")
+# self-heating off in every npn13G2 (a .param has no effect on the kit's subcircuit)
+ISOTHERMAL = ("alterparam npn13g2 selft = 0", "reset")
+
+
+def triplet_run(runner, tag, control=()):
+    """Tails, DC transfer of both ranges and the quad's standing current from the triplet block."""
+    deck = runner.compose("benches/model_triplet.sp", tag, control=control)
     runner.run(deck, ["tails_linear.txt", "tails_lowpower.txt", "input_linear.txt",
                       "transfer_linear.raw", "transfer_lowpower.raw"])
     tails, sweeps = {}, {}
@@ -332,8 +342,37 @@ def block_parameters(runner, temperature_c):
         sweeps[name] = (plot.scale, plot.vector("i(vcp)") - plot.vector("i(vcn)"))
     if min(tails["linear"].values()) <= 0:
         raise MeasureError(f"a tail is off in the linear range: {tails['linear']}")
+    return tails, sweeps, quad_current
 
-    parameters, rms = fit_triplet(sweeps, tails, temperature_c)
+
+def pair_skews(parameters, tails):
+    """R_E I / V_T of each pair: its fitted emitter resistance times its own tail over V_T."""
+    thermal = parameters["thermal_voltage"]
+    return {f"reivt_{pair}": parameters["emitter_resistance_" + ("centre" if pair == "centre" else "outer")]
+            * tails[pair] / thermal for pair in PAIRS}
+
+
+def skew_figures(runner, temperature_c, area_ratio):
+    """Each pair's R_E I / V_T from the fit on isothermal sweeps, with the fitted parameters."""
+    tails, sweeps, _ = triplet_run(runner, "triplet_isothermal", ISOTHERMAL)
+    parameters, rms = fit_triplet(sweeps, tails, temperature_c, area_ratio)
+    result = pair_skews(parameters, tails["linear"])
+    result.update({
+        "thermal_voltage_mv": 1e3 * parameters["thermal_voltage"],
+        "emitter_resistance_centre_ohm": parameters["emitter_resistance_centre"],
+        "emitter_resistance_outer_ohm": parameters["emitter_resistance_outer"],
+        "centre_tail_ma": 1e3 * tails["linear"]["centre"],
+        "outer_tail_a_ma": 1e3 * tails["linear"]["outer_a"],
+        "outer_tail_b_ma": 1e3 * tails["linear"]["outer_b"],
+        "fit_rms_pct": 100 * rms,
+    })
+    return result
+
+
+def block_parameters(runner, temperature_c, area_ratio):
+    """Every model parameter, from the block runs at this corner."""
+    tails, sweeps, quad_current = triplet_run(runner, "triplet")
+    parameters, rms = fit_triplet(sweeps, tails, temperature_c, area_ratio)
     frequency, admittance = read_complex(runner.folder / "input_linear.txt")
     middle = len(frequency) // 2
     if_resistance, if_capacitance = input_network(admittance[middle], frequency[middle])
@@ -432,6 +471,8 @@ def figures(arguments):
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set")
     runner = Runner(folder, root, header, netlist)
     runner.setup(arguments.source)
+    if arguments.skew:
+        return skew_figures(runner, float(temperature), arguments.area_ratio)
 
     # The transistors' two-tone is by far the longest run, so it starts first.
     transistors = None
@@ -441,7 +482,7 @@ def figures(arguments):
 
     # The transistors' run is stopped when anything before its end fails.
     try:
-        parameters, extra = block_parameters(runner, float(temperature))
+        parameters, extra = block_parameters(runner, float(temperature), arguments.area_ratio)
         (folder / "model_dut.inc").write_text(model_card(parameters))
 
         # A rejected pair prints no OIP3 (and so fails its rows), while every other figure still
@@ -564,6 +605,10 @@ def main():
     command = parser("gadmix behavioural model: block runs, fits and the model's benches")
     command.add_argument("--root", default=".", help="project root")
     command.add_argument("--source", default="model/gadmix_model.va", help="Verilog-A source")
+    command.add_argument("--area-ratio", type=float, required=True,
+                         help="outer pairs' emitter-area ratio A, the fit's starting offset VT ln A")
+    command.add_argument("--skew", action="store_true",
+                         help="only fit the triplet's isothermal sweeps and print each pair's R_E I / V_T")
     command.add_argument("--transistors", action="store_true",
                          help="also run the transistors' linear two-tone and print the model's error")
     command.add_argument("--compression", action="store_true", help="print both ranges' P1dB")

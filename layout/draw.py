@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 KIT_KLAYOUT = "ihp-sg13g2/libs.tech/klayout"
 
-# layers (GDS layer, datatype)
+# layers (GDS layer, datatype); metal 6 is TopMetal1 and via 5 TopVia1
 CONT = (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = 25
 
 # kit npn13G2 cell, in its own nm
@@ -41,11 +41,32 @@ LINE_WIDTH = {1: 1600, 2: 1500}
 LINE_OFFSET = {1: (0,), 2: (-1450, 1450)}
 RESISTOR_GAP = 600
 ROW_TRACK_HALF = 400
+TRACK_GAP = 300
 
 # straps and buses
 STRAP_WIDTH, STRAP_GAP = 2000, 1000
 BUS_WIDTH, BAND_GAP = 2000, 1000
-VIA_SIZE, VIA_PITCH = 190, 480
+VIA_SIZE = {1: 190, 2: 190, 3: 190, 4: 190, 5: 420}
+VIA_PITCH = {1: 480, 2: 480, 3: 480, 4: 480, 5: 840}
+RETURN_STRAP_WIDTH = 5000
+GROUND_STRAP_WIDTH = 4000
+RETURN_BUS_WIDTH = 3000
+PORT_WIDTH = 3000
+RISER_WIDTH, RISER_GAP = 4000, 4000
+RISER_END = 500      # TopMetal1 beyond the end buses, for TV1.d
+FEED_HALF = 5000
+
+# Return tracks are sized at the fast_hot tail currents. The drop along a row, tied at both
+# ends, must stay under a tenth of a unit's own degeneration drop: its current times its rppd
+# and its own emitter resistance (28.5 ohm for an Nx = 1 npn13G2 at 27 C, the kit's card).
+UNIT_EMITTER_OHMS = 28.5
+TRIPLET_TAIL_AMPS = {"EC": 8.3e-3, "EA": 9.3e-3, "EB": 9.3e-3}
+TAIL_CELL_AMPS = {"EC": 0.40e-3 * 1.33, "RC": 0.40e-3 * 1.33,
+                  "EA": 0.51e-3 * 1.33, "EB": 0.51e-3 * 1.33, "RO": 0.51e-3 * 1.33}
+DROP_SHARE = 0.1
+# typical Metal2 to Metal5 sheet, ohm/sq: RSH_RES_METAL3 in the kit's
+# libs.tech/klayout/tech/lvs/rule_decks/res_extraction.lvs (Magic's extraction tech agrees)
+METAL_SHEET = 0.088
 
 
 def snap(value):
@@ -68,21 +89,24 @@ class Drawing:
         self.regions = {}
         self.cells = {}
         self.labels = []
+        self.notes = []
 
     def add(self, layer, shape):
         self.regions.setdefault(layer, db.Region()).insert(shape)
 
     def vias(self, level, x1, y1, x2, y2, margin=100):
-        """As many vias as fit in the box, shrunk by margin, centred."""
-        inner = box(x1, y1, x2, y2).enlarged(-margin, -margin)
-        columns = max(1, (inner.width() - VIA_SIZE) // VIA_PITCH + 1)
-        rows = max(1, (inner.height() - VIA_SIZE) // VIA_PITCH + 1)
-        left = snap(inner.center().x - ((columns - 1) * VIA_PITCH + VIA_SIZE) // 2)
-        bottom = snap(inner.center().y - ((rows - 1) * VIA_PITCH + VIA_SIZE) // 2)
+        """As many vias as fit in the box, shrunk by margin (one value, or x and y), centred."""
+        margin_x, margin_y = margin if isinstance(margin, tuple) else (margin, margin)
+        size, pitch = VIA_SIZE[level], VIA_PITCH[level]
+        inner = box(x1, y1, x2, y2).enlarged(-margin_x, -margin_y)
+        columns = max(1, (inner.width() - size) // pitch + 1)
+        rows = max(1, (inner.height() - size) // pitch + 1)
+        left = snap(inner.center().x - ((columns - 1) * pitch + size) // 2)
+        bottom = snap(inner.center().y - ((rows - 1) * pitch + size) // 2)
         for i in range(columns):
             for j in range(rows):
-                x, y = left + i * VIA_PITCH, bottom + j * VIA_PITCH
-                self.add(VIA[level], db.Box(x, y, x + VIA_SIZE, y + VIA_SIZE))
+                x, y = left + i * pitch, bottom + j * pitch
+                self.add(VIA[level], db.Box(x, y, x + size, y + size))
 
     def stack(self, low, high, x, y, upright=False):
         """Landing pads and two vias a level from metal low up to metal high at (x, y), side by
@@ -101,13 +125,20 @@ class Drawing:
     def label(self, text, metal, x, y):
         self.labels.append((text, metal, x, y))
 
+    def note(self, text):
+        self.notes.append(text)
+
     def write(self, path):
         for layer, region in self.regions.items():
             self.top.shapes(self.layout.layer(*layer)).insert(region.merged())
         for text, metal, x, y in self.labels:
             self.top.shapes(self.layout.layer(METAL[metal][0], TEXT)).insert(db.Text(text, db.Trans(x, y)))
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        # Large arrays merge into polygons of many thousand points. Split them so that no GDS
+        # record passes 32 kB, which some readers take as a negative length.
+        options = db.SaveLayoutOptions()
+        options.gds2_max_vertex_count = 4000
+        self.layout.write(str(path), options)
 
 
 def kit_npn(drawing):
@@ -243,6 +274,55 @@ def with_dummies(grid, dummies):
     return [[dummies[2 * r], *row, dummies[2 * r + 1]] for r, row in enumerate(grid)]
 
 
+# return track sizing
+
+def rppd_ohms(width_um, length_um):
+    """Nominal rppd after the kit's model: 260 ohm/sq over l / (w + 6 nm) and 35 ohm um at each head
+    (rsh_rppd in cornerRES.lib, rzspec in resistors_mod.lib)."""
+    return 260 * length_um / (width_um + 0.006) + 2 * 35 / width_um
+
+
+def row_drop(feet, amps, ends, width_um):
+    """Largest drop in V along a track tied at both ends, with amps entering at each foot (um)."""
+    left, right = ends
+    span = right - left
+    per_um = METAL_SHEET / width_um
+    return max(sum(amps * per_um * (min(x, a) - left) * (right - max(x, a)) / span for a in feet) for x in feet)
+
+
+class TrackFigure:
+    """A row's hand figure: its current, its length between the straps, the track width, the
+    drop along it and the unit's own degeneration drop."""
+
+    def __init__(self, net, feet, amps, ends, size):
+        self.net, self.units, self.amps = net, len(feet), amps
+        self.length = ends[1] - ends[0]
+        self.degeneration = amps * (rppd_ohms(*size) + UNIT_EMITTER_OHMS)
+        at_one_um = row_drop(feet, amps, ends, 1.0)
+        steps = math.floor(at_one_um / (DROP_SHARE * self.degeneration) * 10) + 1
+        self.width = max(2 * ROW_TRACK_HALF / 1000, steps / 10)
+        self.drop = at_one_um / self.width
+
+    def __str__(self):
+        return (f"{self.net} row of {self.units} units, {self.units * self.amps * 1e3:.3g} mA over "
+                f"{self.length:.0f} um, {self.width:.1f} um at {METAL_SHEET * 1e3:.0f} mohm/sq: "
+                f"{self.drop * 1e3:.3g} mV against {self.degeneration * 1e3:.3g} mV")
+
+
+def strap_drop(rows, width_um, feed):
+    """Drop in V along the end straps (width_um of metal each) from the feed point to the farthest
+    row. rows: (y in um, the row's current), split between both straps."""
+    worst = 0.0
+    for side in (1, -1):
+        away = sorted((side * (y - feed), amps / 2) for y, amps in rows if side * (y - feed) > 0)
+        carried, reached, drop = sum(amps for _, amps in away), 0.0, 0.0
+        for distance, amps in away:
+            drop += carried * METAL_SHEET * (distance - reached) / width_um
+            carried, reached = carried - amps, distance
+        worst = max(worst, drop)
+    return worst
+
+
 # one block of rows
 
 class Block:
@@ -256,10 +336,20 @@ class Block:
         self.lines = {}          # column -> [(net, x1, x2)]
         self.b_tracks = []       # (net, y1, y2, row)
         self.row_tracks = []     # (net, y1, y2)
+        self.figure = None       # the worst row's TrackFigure
 
 
-def draw_block(drawing, grid, x0, y_top):
-    """Units, rings, unit wiring, row tracks and column lines of one block. Returns its Block."""
+def row_resistor(row):
+    resistors = {unit.resistor[:2] for unit in row if unit and unit.resistor}
+    if len(resistors) > 1:
+        sys.exit(f"draw: a row mixes resistor sizes {sorted(resistors)}")
+    return resistors.pop() if resistors else None
+
+
+def draw_block(drawing, grid, x0, y_top, sizing=None):
+    """Units, rings, unit wiring, row tracks and column lines of one block. sizing(row, feet) gives
+    the TrackFigure of a row of resistors from the x of its rppd feet (um); every row of the block
+    then takes the widest track. Returns its Block."""
     block = Block(grid)
     block.column_x = [x0 + c * PITCH_X for c in range(block.columns)]
     block.left, block.right = block.column_x[0] - PITCH_X // 2, block.column_x[-1] + PITCH_X // 2
@@ -272,6 +362,19 @@ def draw_block(drawing, grid, x0, y_top):
             sys.exit(f"draw: column {c} needs collector lines for {nets}")
         line_nets.append(nets)
 
+    # track width
+    track_width = 2 * ROW_TRACK_HALF
+    for row in grid:
+        resistor = row_resistor(row)
+        if sizing and resistor:
+            far_x = resistor_shape(resistor)["far"][0]
+            feet = [(x + far_x) / 1000 for x, unit in zip(block.column_x, row) if unit and unit.resistor]
+            figure = sizing(row, feet)
+            if not block.figure or figure.width > block.figure.width:
+                block.figure = figure
+    if block.figure:
+        track_width = max(track_width, round(block.figure.width * 1000))
+
     for r, row in enumerate(grid):
         block.row_y.append(y)
         # the two base nets swap tracks from row to row, so each sees the same wiring
@@ -282,10 +385,7 @@ def draw_block(drawing, grid, x0, y_top):
         if len(row_nets) != 1:
             sys.exit(f"draw: row {r} mixes emitter nets {sorted(row_nets)}")
         row_net = row_nets.pop()
-        resistors = {unit.resistor[:2] for unit in row if unit and unit.resistor}
-        if len(resistors) > 1:
-            sys.exit(f"draw: row {r} mixes resistor sizes {sorted(resistors)}")
-        resistor = resistors.pop() if resistors else None
+        resistor = row_resistor(row)
 
         for c, unit in enumerate(row):
             if unit:
@@ -303,9 +403,10 @@ def draw_block(drawing, grid, x0, y_top):
             block.bottom = track[0]
             next_y = y - PLAIN_PITCH_Y
         else:
-            track, bottom = draw_resistor_row(drawing, row, block.column_x, y, resistor)
-            block.bottom = bottom - RESISTOR_GAP
-            next_y = block.bottom - RING[3]
+            track, floor = draw_resistor_row(drawing, row, block.column_x, y, resistor, track_width)
+            block.bottom = min(floor - RESISTOR_GAP, track[0])
+            # the next row's collector pads must clear the track on metal 3
+            next_y = min(floor - RESISTOR_GAP - RING[3], track[0] - TRACK_GAP - C_VIA_Y - 300)
         block.row_tracks.append((row_net, *track))
         drawing.add(METAL[3], box(block.left, track[0], block.right, track[1]))
         y = next_y
@@ -359,44 +460,54 @@ def draw_unit(drawing, unit, x, y, line_nets, bases):
     drawing.vias(2, x + E_PAD[0], y + E_PAD[1], x + E_PAD[2], y + E_PAD[3], margin=200)
 
 
-def draw_resistor_row(drawing, row, column_x, y, size):
-    """Each unit's rppd below it: the emitter reaches the near head on metal 3, the far head
-    sits under the row track. Wide resistors lie across so that they fit the unit pitch."""
+def resistor_shape(size):
+    """Where a unit's rppd sits, in nm from the unit's x and from the top of its resistor section:
+    the near head (to the emitter), the far head (to the row track), the section's bottom and the
+    half height of the head stacks. Wide resistors lie across so that they fit the unit pitch."""
     width, length = (round(value * 1000) for value in size)
+    if width + 800 > PITCH_X - 600:
+        origin = -200
+        return {"across": True, "origin": origin, "near": (0, origin - 470), "far": (length + 560, origin - width + 470),
+                "bottom": origin - width - 200, "stack_half": 400}
+    origin = -(length + 610)
+    return {"across": False, "origin": origin, "near": (0, origin + length + 280), "far": (0, origin - 280),
+            "bottom": origin - 610, "stack_half": 300}
+
+
+def draw_resistor_row(drawing, row, column_x, y, size, track_width):
+    """Each unit's rppd below it: the emitter reaches the near head on metal 3, the far head sits
+    under the row track. A wide track grows up over the resistor bodies as far as the near heads
+    allow, then down. Returns the track's y range and the lowest point of the section under a
+    narrow track."""
+    width = round(size[0] * 1000)
     name = kit_rppd(drawing, *size)
+    shape = resistor_shape(size)
     section_top = y + RING[1] - RESISTOR_GAP
-    across = width + 800 > PITCH_X - 600
-    if across:
-        origin_y = section_top - 200
-        near = (0, origin_y - 470)
-        far = (length + 560, origin_y - width + 470)
-        bottom = origin_y - width - 200
-    else:
-        origin_y = section_top - (length + 610)
-        near = (0, origin_y + length + 280)
-        far = (0, origin_y - 280)
-        bottom = origin_y - 610
-    track = (far[1] - ROW_TRACK_HALF, far[1] + ROW_TRACK_HALF)
+    origin_y = section_top + shape["origin"]
+    near = (shape["near"][0], section_top + shape["near"][1])
+    far = (shape["far"][0], section_top + shape["far"][1])
+    half = shape["stack_half"]
+    low = far[1] - ROW_TRACK_HALF
+    top = max(far[1] + ROW_TRACK_HALF, min(near[1] - half - TRACK_GAP, low + track_width))
+    track = (top - track_width, top)
 
     for x, unit in zip(column_x, row):
         if unit is None:
             continue
         if unit.resistor:
-            if across:
+            if shape["across"]:
                 drawing.place(name, x + 280, origin_y, rotation=3)
-                drawing.stack(1, 3, x + near[0], near[1], upright=True)
-                drawing.stack(1, 3, x + far[0], far[1], upright=True)
             else:
                 drawing.place(name, x - width // 2, origin_y)
-                drawing.stack(1, 3, x + near[0], near[1])
-                drawing.stack(1, 3, x + far[0], far[1])
+            drawing.stack(1, 3, x + near[0], near[1], upright=shape["across"])
+            drawing.stack(1, 3, x + far[0], far[1], upright=shape["across"])
             drawing.add(METAL[3], box(x - 300, y, x + 300, near[1]))
             # the schematic's name for the node between emitter and resistor, for probes
             drawing.label(unit.emitter, 3, x, y + RING[1])
         else:
             # a dummy's emitter goes straight to the row track
             drawing.add(METAL[3], box(x - 300, y, x + 300, far[1]))
-    return track, min(bottom, track[0])
+    return track, min(section_top + shape["bottom"], low)
 
 
 # straps, buses and ports
@@ -453,13 +564,14 @@ def band_height(nets, width):
 
 def ground(drawing, blocks, row_ground_nets=()):
     """Metal 1 straps over the outer ring sides join each block's rings, L-shaped pieces join
-    the blocks, and ground row tracks drop onto the left strap."""
+    the blocks, and ground row tracks drop onto both straps."""
     for block in blocks:
         for x in (block.column_x[0] + RING[0], block.column_x[-1] + RING[2] - RING_WIDTH):
             drawing.add(METAL[1], box(x, block.bottom, x + RING_WIDTH, block.top))
         for net, y1, y2 in block.row_tracks:
             if net in row_ground_nets:
-                drawing.stack(1, 3, block.column_x[0] + RING[0] + RING_WIDTH // 2, (y1 + y2) // 2, upright=True)
+                for x in (block.column_x[0] + RING[0], block.column_x[-1] + RING[2] - RING_WIDTH):
+                    drawing.stack(1, 3, x + RING_WIDTH // 2, (y1 + y2) // 2, upright=True)
     for upper, lower in zip(blocks, blocks[1:]):
         middle = (upper.bottom + lower.top) // 2
         for upper_x, lower_x in ((upper.column_x[0] + RING[0], lower.column_x[0] + RING[0]),
@@ -467,8 +579,70 @@ def ground(drawing, blocks, row_ground_nets=()):
             drawing.add(METAL[1], box(upper_x, middle - RING_WIDTH // 2, upper_x + RING_WIDTH, upper.bottom))
             drawing.add(METAL[1], box(upper_x, middle - RING_WIDTH // 2, lower_x + RING_WIDTH, middle + RING_WIDTH // 2))
             drawing.add(METAL[1], box(lower_x, lower.top, lower_x + RING_WIDTH, middle + RING_WIDTH // 2))
-    first = blocks[0]
-    drawing.label("GND", 1, first.column_x[0] + RING[0] + RING_WIDTH // 2, first.row_y[0])
+
+
+def ground_label(drawing, block):
+    drawing.label("GND", 1, block.column_x[0] + RING[0] + RING_WIDTH // 2, block.row_y[0])
+
+
+def return_straps(drawing, blocks, nets, columns, top):
+    """Both ends of every return row track land on a metal 4 strap as wide as all the columns
+    beside its block. Each net's metal 5 feeder, in its own column at both sides (columns and
+    nets inner first), joins the straps at the middle of the net's rows and takes the current
+    down to the net's bus below the blocks. The buses nest, innermost on top, so that no feeder
+    crosses another net's bus. Returns the buses' y and each net's feed point."""
+    sides = ((columns[-1][0][0], columns[0][0][1]), (columns[0][1][0], columns[-1][1][1]))
+    buses, feeds, y = {}, {}, top
+    for net, feeders in zip(nets, columns):
+        buses[net] = (y - RETURN_BUS_WIDTH, y)
+        y -= RETURN_BUS_WIDTH + STRAP_GAP
+        rows = [(y1, y2) for block in blocks for name, y1, y2 in block.row_tracks if name == net]
+        low, high = min(y1 for y1, _ in rows), max(y2 for _, y2 in rows)
+        feeds[net] = snap((low + high) // 2)
+        for (x1, x2), (feeder_x1, feeder_x2) in zip(sides, feeders):
+            drawing.add(METAL[4], box(x1, low, x2, high))
+            drawing.add(METAL[5], box(feeder_x1, buses[net][0], feeder_x2, feeds[net] + FEED_HALF))
+            drawing.vias(4, feeder_x1, feeds[net] - FEED_HALF, feeder_x2, feeds[net] + FEED_HALF)
+            for y1, y2 in rows:
+                drawing.vias(3, x1, y1, x2, y2)
+        for y1, y2 in rows:
+            drawing.add(METAL[3], box(sides[0][0], y1, sides[1][1], y2))
+        drawing.add(METAL[5], box(feeders[0][0], buses[net][0], feeders[1][1], buses[net][1]))
+    return buses, feeds
+
+
+def strap_columns(left, right, count, width):
+    """Columns for return feeders beside the blocks, inner first: [((left x1, x2), (right x1, x2))]."""
+    columns = []
+    for k in range(count):
+        inner = STRAP_GAP + k * (width + STRAP_GAP)
+        columns.append(((left - inner - width, left - inner), (right + inner, right + inner + width)))
+    return columns
+
+
+def base_strap(drawing, blocks, net, x1, x2, label_y):
+    """A metal 3 strap joining the net's base tracks, which run out to it on metal 2."""
+    tracks = [(block, y1, y2) for block in blocks for name, y1, y2, _ in block.b_tracks if name == net]
+    top, bottom = max(y2 for *_, y2 in tracks), min(y1 for _, y1, _ in tracks)
+    drawing.add(METAL[3], box(x1, bottom, x2, top))
+    for block, y1, y2 in tracks:
+        drawing.add(METAL[2], box(min(x1, block.left), y1, max(x2, block.right), y2))
+        drawing.vias(2, x1, y1, x2, y2, margin=60)
+    drawing.label(net, 3, (x1 + x2) // 2, label_y)
+
+
+def risers(drawing, bands, nets, centre):
+    """TopMetal1 risers, one a collector net, side by side about the centre line from the lowest
+    band up to the top edge, each with TopVia1 onto its own bus in every band."""
+    bottom = min(y1 for band in bands for y1, _ in band.values()) - RISER_END
+    top = max(y2 for band in bands for _, y2 in band.values()) + RISER_END
+    for side, net in zip((-1, 1), nets):
+        near = centre + side * RISER_GAP // 2
+        x1, x2 = sorted((near, near + side * RISER_WIDTH))
+        drawing.add(METAL[6], box(x1, bottom, x2, top))
+        for band in bands:
+            drawing.vias(5, x1, band[net][0], x2, band[net][1], margin=(420, 100))
+        drawing.label(net, 6, (x1 + x2) // 2, top - 1000)
 
 
 # cells
@@ -497,6 +671,7 @@ def quad(drawing):
     for net, (y1, y2) in buses.items():
         drawing.label(net, 5, (block.left + block.right) // 2, (y1 + y2) // 2)
     ground(drawing, [block])
+    ground_label(drawing, block)
 
 
 def triplet(drawing):
@@ -515,6 +690,8 @@ def triplet(drawing):
         for unit in members:
             by_collector.setdefault(unit.collector, []).append(unit)
         if emitter == "EC":
+            # a checkerboard needs rows and columns of the same parity
+            columns += (rows + columns) % 2
             grid = centroid_fill(rows, columns, [by_collector.get("CP", []), by_collector.get("CN", [])])
         else:
             # an odd count of small units needs a centre slot, so an odd number of columns
@@ -524,26 +701,62 @@ def triplet(drawing):
             grid = centroid_fill(rows, columns, [small, large])
         plans.append(with_dummies(grid, row_dummies))
 
-    # outer pair A, its buses above; centre pair and outer pair B, theirs below
-    nets = ["CP", "CN"]
+    # Each block has its collector band above it, and the TopMetal1 risers take both collectors
+    # from the lowest band to the top edge. Every row track is strapped at both ends, and each
+    # return net's feeders meet on a bus below the blocks, fed from the middle by its port.
+    collectors = ["CP", "CN"]
+    returns = ["EB", "EC", "EA"]
     widest = max(len(grid[0]) for grid in plans)
-    blocks, y = [], 0
-    for index, grid in enumerate(plans):
-        x0 = (widest - len(grid[0])) * PITCH_X // 2
-        top = y if index else y - band_height(nets, BUS_WIDTH)
-        blocks.append(draw_block(drawing, grid, x0, top))
-        y = blocks[-1].bottom - 2 * BAND_GAP - (band_height(nets, BUS_WIDTH) if index else 0)
+    left, right = -PITCH_X // 2, (widest - 1) * PITCH_X + PITCH_X // 2
+    centre = (left + right) // 2
+    columns = strap_columns(left, right, len(returns), RETURN_STRAP_WIDTH)
+    ends = ((columns[0][0][0] + columns[0][0][1]) / 2000, (columns[0][1][0] + columns[0][1][1]) / 2000)
+    outer_left, outer_right = columns[-1][0][0] - STRAP_GAP, columns[-1][1][1] + STRAP_GAP
+    input_straps = {"IFP": (outer_left - STRAP_WIDTH, outer_left), "IFN": (outer_right, outer_right + STRAP_WIDTH)}
 
-    left = min(block.left for block in blocks)
-    right = max(block.right for block in blocks)
-    far_left = left_straps(drawing, blocks, ["EA", "EC", "EB"], left - STRAP_GAP)
-    far_right = right_straps(drawing, blocks, ["IFP", "IFN"], right + STRAP_GAP)
-    x_range = {"CP": (far_left - STRAP_WIDTH, right), "CN": (left, far_right + STRAP_WIDTH)}
-    bands = [bus_band(drawing, block, nets, index == 0, BUS_WIDTH, x_range) for index, block in enumerate(blocks)]
-    for net, x in (("CP", far_left - STRAP_WIDTH), ("CN", far_right)):
-        drawing.add(METAL[5], box(x, bands[-1][net][0], x + STRAP_WIDTH, bands[0][net][1]))
-        drawing.label(net, 5, x + STRAP_WIDTH // 2, bands[0][net][0])
+    # Return tracks at the netlist's counts today (16 units a row, fast_hot tails):
+    #   EC: 1.38 mA a row, 111 um between straps, 2.6 um at 88 mohm/sq: 0.761 mV against 7.63 mV
+    #   EA, EB: 0.954 mA a row, 111 um, 5.8 um: 0.235 mV against 2.37 mV
+    counts = {net: sum(unit.row_net == net for unit in pool) for net in returns}
+
+    def sizing(row, feet):
+        net = next(unit.row_net for unit in row if unit)
+        return TrackFigure(net, feet, TRIPLET_TAIL_AMPS[net] / counts[net], ends, row_resistor(row))
+
+    blocks, y = [], 0
+    for grid in plans:
+        x0 = (widest - len(grid[0])) * PITCH_X // 2
+        blocks.append(draw_block(drawing, grid, x0, y - band_height(collectors, BUS_WIDTH), sizing))
+        y = blocks[-1].bottom - BAND_GAP
+    bands = [bus_band(drawing, block, collectors, True, BUS_WIDTH, {net: (block.left, block.right) for net in collectors})
+             for block in blocks]
+    risers(drawing, bands, collectors, centre)
+
+    # return buses and their ports on the bottom edge
+    buses, feeds = return_straps(drawing, blocks, returns, columns, y)
+    bottom = min(y1 for y1, _ in buses.values())
+    for offset, net in zip((-1, 0, 1), ("EA", "EC", "EB")):
+        x = centre + offset * (PORT_WIDTH + 2 * STRAP_GAP)
+        drawing.add(METAL[4], box(x - PORT_WIDTH // 2, bottom, x + PORT_WIDTH // 2, buses[net][1]))
+        drawing.vias(4, x - PORT_WIDTH // 2, buses[net][0], x + PORT_WIDTH // 2, buses[net][1])
+        drawing.label(net, 4, x, bottom + PORT_WIDTH // 2)
+
+    # inputs and ground at the same height on both side edges
+    middle = blocks[len(blocks) // 2]
+    for net, (x1, x2) in input_straps.items():
+        base_strap(drawing, blocks, net, x1, x2, middle.row_y[0])
     ground(drawing, blocks)
+    for ring_x, edge in ((middle.column_x[0] + RING[0], input_straps["IFP"][0]),
+                         (middle.column_x[-1] + RING[2], input_straps["IFN"][1])):
+        drawing.add(METAL[1], box(edge, middle.row_y[0] - 250, ring_x, middle.row_y[0] + 250))
+    drawing.label("GND", 1, input_straps["IFP"][0] + 500, middle.row_y[0])
+
+    strap_width = (columns[0][0][1] - columns[-1][0][0]) / 1000
+    for block in blocks:
+        net = block.figure.net
+        rows = [((y1 + y2) / 2000, TRIPLET_TAIL_AMPS[net] / len(block.row_tracks)) for _, y1, y2 in block.row_tracks]
+        drop = strap_drop(rows, strap_width, feeds[net] / 1000)
+        drawing.note(f"{block.figure}; straps {drop * 1e3:.3g} mV from the feed to the farthest row")
 
 
 def tails(drawing):
@@ -567,21 +780,41 @@ def tails(drawing):
             columns += 1
         plans.append(with_dummies(centroid_fill(rows, columns, groups), row_dummies))
 
+    # The ground rows are strapped at both ends, and the straps meet on a bus at the bottom edge.
     widest = max(len(grid[0]) for grid in plans)
+    left, right = -PITCH_X // 2, (widest - 1) * PITCH_X + PITCH_X // 2
+    columns = strap_columns(left, right, 1, GROUND_STRAP_WIDTH)
+    ends = ((columns[0][0][0] + columns[0][0][1]) / 2000, (columns[0][1][0] + columns[0][1][1]) / 2000)
+
+    # Ground tracks at the netlist's counts today (0.8 um, the narrowest, is enough):
+    #   centre row: 17 cells, 9.04 mA, 116 um, 0.8 um at 88 mohm/sq: 16.7 mV against 335 mV
+    #   outer rows: 15 cells, 10.2 mA, 116 um, 0.8 um: 20.4 mV against 332 mV
+    def sizing(row, feet):
+        amps = TAIL_CELL_AMPS[next(unit.collector for unit in row if unit and not unit.dummy)]
+        return TrackFigure("GND", feet, amps, ends, row_resistor(row))
+
     centre_nets, outer_nets = ["EC"], ["EA", "EB"]
     centre = draw_block(drawing, plans[0], (widest - len(plans[0][0])) * PITCH_X // 2,
-                        -band_height(centre_nets, BUS_WIDTH))
-    outer = draw_block(drawing, plans[1], (widest - len(plans[1][0])) * PITCH_X // 2, centre.bottom - 2 * BAND_GAP)
+                        -band_height(centre_nets, BUS_WIDTH), sizing)
+    outer = draw_block(drawing, plans[1], (widest - len(plans[1][0])) * PITCH_X // 2, centre.bottom - 2 * BAND_GAP,
+                       sizing)
     blocks = [centre, outer]
-    left = min(block.left for block in blocks)
-    right = max(block.right for block in blocks)
     bases = sorted({net for block in blocks for net, *_ in block.b_tracks})
-    right_straps(drawing, blocks, bases, right + STRAP_GAP)
+    right_straps(drawing, blocks, bases, columns[-1][1][1] + STRAP_GAP)
     for block, nets, above in ((centre, centre_nets, True), (outer, outer_nets, False)):
         buses = bus_band(drawing, block, nets, above, BUS_WIDTH, {net: (left, right) for net in nets})
         for net, (y1, y2) in buses.items():
             drawing.label(net, 5, (left + right) // 2, (y1 + y2) // 2)
+
+    # ground bus under the outer tails' band
+    buses, feeds = return_straps(drawing, blocks, ["GND"], columns, outer.bottom - band_height(outer_nets, BUS_WIDTH))
+    drawing.label("GND", 5, (left + right) // 2, sum(buses["GND"]) // 2)
     ground(drawing, blocks, row_ground_nets={"GND"})
+
+    rows = [((y1 + y2) / 2000, block.figure.units * block.figure.amps) for block in blocks for _, y1, y2 in block.row_tracks]
+    drop = strap_drop(rows, GROUND_STRAP_WIDTH / 1000, feeds["GND"] / 1000)
+    for block in blocks:
+        drawing.note(f"{block.figure}; straps {drop * 1e3:.3g} mV from the feed to the farthest row")
 
 
 CELLS = {"quad": quad, "triplet": triplet, "tails": tails}
@@ -630,6 +863,8 @@ def main():
         path = Path(arguments.output) / f"{name}.gds"
         drawing.write(path)
         print(f"draw: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        for note in drawing.notes:
+            print(f"draw: {name}: {note}")
         if arguments.picture:
             picture(path, name, Path(arguments.picture) / f"{name}.png")
 

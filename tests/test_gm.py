@@ -65,10 +65,28 @@ def test_command_writes_curve(tools, tmp_path):
                           ("lowpower", 6.5e-3 * np.tanh(vin / (2 * VT)))):
         tools.write_raw(tmp_path / f"gm_{name}.raw", ["v(v-sweep)", "i(vcp)", "i(vcn)"],
                         [vin, current / 2, -current / 2], plotname="DC transfer characteristic")
+    # the isothermal linear sweep stands for a wider curve, a fifth more degenerated
+    for name, current in (("linear_isothermal", triplet_current(vin / 1.2, 16, 1.265, 6.5e-3)),
+                          ("lowpower_isothermal", 6.5e-3 * np.tanh(vin / (2 * VT)))):
+        tools.write_raw(tmp_path / f"gm_{name}.raw", ["v(v-sweep)", "i(vcp)", "i(vcn)"],
+                        [vin, current / 2, -current / 2], plotname="DC transfer characteristic")
     done = tools.run_module("gm", ["--area-ratio", "16"], tmp_path)
     assert done.returncode == 0, done.stderr
     result = tools.figures(done.stdout)
     assert result["ideal_ripple_db"] == pytest.approx(result["ripple_linear_db"], abs=0.02)
+    assert result["gm_linear_isothermal_ms"] == pytest.approx(result["gm_linear_ms"] / 1.2, rel=2e-3)
     lines = (tmp_path / "gm_curve.csv").read_text().splitlines()
-    assert lines[0] == "vin,gm_linear,gm_lowpower,gm_ideal"
+    assert lines[0] == "vin,gm_linear,gm_lowpower,gm_ideal,gm_linear_isothermal,gm_lowpower_isothermal"
     assert len(lines) == 402
+
+
+def test_missing_isothermal_sweep_fails(tools, tmp_path):
+    vin = np.linspace(-0.4, 0.4, 401)
+    for name, current in (("linear", triplet_current(vin, 16, 1.265, 6.5e-3)),
+                          ("lowpower", 6.5e-3 * np.tanh(vin / (2 * VT))),
+                          ("lowpower_isothermal", 6.5e-3 * np.tanh(vin / (2 * VT)))):
+        tools.write_raw(tmp_path / f"gm_{name}.raw", ["v(v-sweep)", "i(vcp)", "i(vcn)"],
+                        [vin, current / 2, -current / 2], plotname="DC transfer characteristic")
+    done = tools.run_module("gm", ["--area-ratio", "16"], tmp_path)
+    assert done.returncode != 0
+    assert "gm_linear_isothermal.raw" in done.stderr

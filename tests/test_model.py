@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from gadmix_measure.common import MeasureError, thermal_voltage
-from gadmix_measure.model import (FITTED, compression_point, corner_lines, fit_triplet, input_network,
-                                  lo_network, load_network, pair_states, read_complex, read_values,
-                                  tone_amplitude, triplet_current)
+from gadmix_measure.model import (FITTED, ISOTHERMAL, Runner, compression_point, corner_lines, fit_triplet,
+                                  input_network, lo_network, load_network, pair_skews, pair_states,
+                                  read_complex, read_values, tone_amplitude, triplet_current)
 from gadmix_measure.raw import Plot
 
 VT = thermal_voltage(27.0)
@@ -40,10 +40,40 @@ def test_fit_recovers_known_pairs():
     tails = {"linear": TAILS, "lowpower": {"centre": TAILS["centre"], "outer_a": 1e-9, "outer_b": 1e-9}}
     vin = np.linspace(-0.4, 0.4, 401)
     sweeps = {name: (vin, triplet_current(vin, truth, tails[name])) for name in tails}
-    fitted, rms = fit_triplet(sweeps, tails, 27.0)
+    fitted, rms = fit_triplet(sweeps, tails, 27.0, 28.0)
     assert rms < 1e-5
     for name in FITTED:
         assert fitted[name] == pytest.approx(truth[name], rel=0.02, abs=2e-4), name
+
+
+def test_fit_from_another_area_ratio():
+    offset = VT * math.log(12)
+    truth = {"thermal_voltage": VT, "offset_centre": -0.3e-3, "offset_outer_a": -offset,
+             "offset_outer_b": offset, "emitter_resistance_centre": 3.2,
+             "emitter_resistance_outer": 5.0, "alpha": 0.99}
+    tails = {"linear": TAILS, "lowpower": {"centre": TAILS["centre"], "outer_a": 1e-9, "outer_b": 1e-9}}
+    vin = np.linspace(-0.4, 0.4, 401)
+    sweeps = {name: (vin, triplet_current(vin, truth, tails[name])) for name in tails}
+    fitted, _ = fit_triplet(sweeps, tails, 27.0, 12.0)
+    assert fitted["emitter_resistance_outer"] == pytest.approx(5.0, rel=0.02)
+    assert fitted["offset_outer_b"] == pytest.approx(offset, rel=0.02)
+
+
+def test_pair_skews_use_each_pair_tail():
+    parameters = {"thermal_voltage": 0.025, "emitter_resistance_centre": 2.5, "emitter_resistance_outer": 5.0}
+    skews = pair_skews(parameters, {"centre": 6e-3, "outer_a": 7e-3, "outer_b": 8e-3})
+    assert skews == pytest.approx({"reivt_centre": 0.6, "reivt_outer_a": 1.4, "reivt_outer_b": 1.6})
+
+
+def test_control_lines_open_the_control_section(tmp_path):
+    (tmp_path / "bench.sp").write_text("title\nr1 a 0 1\n.control\nop\n.endc\n")
+    runner = Runner(tmp_path, tmp_path, header=str(tmp_path / "header.sp"), netlist=str(tmp_path / "cells.sp"))
+    lines = runner.compose("bench.sp", "deck", control=ISOTHERMAL).read_text().splitlines()
+    start = lines.index(".control")
+    assert lines[start + 1:start + 4] == [*ISOTHERMAL, "op"]
+    (tmp_path / "plain.sp").write_text("title\nr1 a 0 1\n")
+    with pytest.raises(MeasureError, match="control section"):
+        runner.compose("plain.sp", "deck", control=ISOTHERMAL)
 
 
 def test_fit_refuses_a_curve_that_is_no_triplet():
@@ -51,7 +81,7 @@ def test_fit_refuses_a_curve_that_is_no_triplet():
     tails = {"linear": TAILS, "lowpower": TAILS}
     sweeps = {name: (vin, 0.02 * np.sign(vin) * np.abs(vin) ** 0.3) for name in tails}
     with pytest.raises(MeasureError):
-        fit_triplet(sweeps, tails, 27.0)
+        fit_triplet(sweeps, tails, 27.0, 28.0)
 
 
 def test_input_network_of_a_known_admittance():
