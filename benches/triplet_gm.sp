@@ -24,7 +24,8 @@ vcp vhold cp 0
 vcn vhold cn 0
 vhold vhold 0 {vdd - 1.7}
 
-* 80 mV lies near the outer pairs' centres, +-VT ln 28 (67 to 93 mV over the corners).
+* 80 mV lies near the outer pairs' centres, +-(VT ln 11 + IR/2), where the small side's
+* emitter resistors add IR/2 to the area ratio's offset (about 70 to 110 mV over the corners).
 .control
 save i(vcp) i(vcn)
 dc vin -0.3 0.3 1m

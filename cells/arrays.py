@@ -8,15 +8,15 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # triplet sizing
 CENTRE_UNITS = 48
-OUTER_SMALL_UNITS = 12
+OUTER_SMALL_UNITS = 8
 AREA_RATIO = 11
-# 160 ohm on each centre unit and 72 ohm on every outer unit, beside 28.5 ohm of the unit's own
+# 160 ohm on each centre unit and 33 ohm on every outer unit, beside 28.5 ohm of the unit's own
 # emitter at 27 C. The rppd carry most of every pair's degeneration and follow the tails' rppd
 # over corners, where the units' own part would not, so each pair's R_E I / V_T holds within
-# 10 % of tt. Found on isothermal sweeps and two-tone runs of the mixer at the three corners,
+# 12 % of tt. Found on isothermal sweeps and two-tone runs of the mixer at the three corners,
 # with the IM3 slope at 3.1 to 3.2 everywhere.
 CENTRE_EMITTER_RESISTOR = "w=6u l=3.43u"
-OUTER_EMITTER_RESISTOR = "w=6u l=1.39u"
+OUTER_EMITTER_RESISTOR = "w=6u l=0.5u"
 
 # tail mirrors: the same current a unit in reference and tail, so no VBE difference moves the ratio
 CENTRE_TAIL_UNITS = 16

@@ -27,15 +27,15 @@ xcw_ifp IFP GND cparasitic c=13.9f
 xcw_ifn IFN GND cparasitic c=0.8f
 xcw_ec EC GND cparasitic c=1.3f
 xcw_ea EA GND cparasitic c=8.7f
-xcw_eb EB GND cparasitic c=9.0f
-xcw_rc RC GND cparasitic c=5.5f
-xcw_ro RO GND cparasitic c=4.9f
+xcw_eb EB GND cparasitic c=8.9f
+xcw_rc RC GND cparasitic c=5.1f
+xcw_ro RO GND cparasitic c=4.6f
 xcw_rob ROB GND cparasitic c=1.6f
-xcw_vbn VBN GND cparasitic c=4.5f
-xcw_ioa IOA GND cparasitic c=4.6f
-xcw_iob IOB GND cparasitic c=4.6f
-xcw_ifb IFB GND cparasitic c=37.4f
-xcw_lob LOB GND cparasitic c=37.2f
-xcw_vls VLS GND cparasitic c=23.0f
+xcw_vbn VBN GND cparasitic c=4.0f
+xcw_ioa IOA GND cparasitic c=4.0f
+xcw_iob IOB GND cparasitic c=4.0f
+xcw_ifb IFB GND cparasitic c=33.7f
+xcw_lob LOB GND cparasitic c=33.1f
+xcw_vls VLS GND cparasitic c=20.1f
 
 .ends gadmix

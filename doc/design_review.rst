@@ -313,8 +313,16 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - The outer pairs' skew is the small units' own emitter resistance, which does not track
        the bias.
      - serious
-     - Open.
-     - ``twotone_linear`` at slow_cold
+     - Every outer unit sits over its own 72 ohm rppd and every centre unit over 160 ohm, so the
+       rppd carry most of each pair's degeneration. Outer pairs of 132:12 (A = 11). Each pair's
+       fitted R_E I / V_T stays within 7 % of tt, and the IM3 slopes lie within 3.0 to 3.2 at
+       every corner. Linear OIP3 at slow_cold is SC_OIP3 (extracted), short of the +5 dBm aim:
+       with the skew tracking, slow_cold sits about 3 dB under tt because the PTAT tails are
+       29 % lower there. Three attempts are recorded in ``doc/failures.md``; the one that met
+       +5 dBm (A = 28, 8 small units) needs a triplet that takes the CI to about 180 CPU
+       minutes.
+     - ``triplet_skew`` rows (``skew_centre``, ``skew_outer_a``, ``skew_outer_b``) and
+       ``twotone_linear`` at every corner
    * - DC-4
      - The drawn cells' own rows cannot see their layout, and ``triplet_gm`` runs every corner at
        tt's tail currents.
@@ -325,14 +333,23 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - The rows of rppd feet and emitter returns are narrow tracks tied at one end, whose drop
        a capacitance-only extraction never sees.
      - serious
-     - Open.
-     - the layout script's comments
+     - Every row track in the triplet and the tails is strapped at both ends and sized so that
+       the drop along it stays under a tenth of a unit's degeneration drop (rppd and its own
+       emitter resistance, fast_hot currents). ``layout/draw.py`` prints the hand figure of each
+       block's worst row as it draws, and keeps it beside the width: triplet 0.64 mV against
+       6.5 mV (outer rows) and 1.6 mV against 16.3 mV (centre rows), tails 20 mV against
+       350 mV. The straps are fed at the middle of their rows (0.26 mV to the farthest row).
+     - the layout script's printed figures and comments; DRC and LVS of the triplet and the
+       tails
    * - DC-6
      - The nets between blocks lost their wire-load estimates when the cells were drawn, and the
        triplet brings CP and CN out on opposite sides.
      - moderate
-     - Open.
-     - ``lo_leakage`` and the two-tone benches with the estimates
+     - CP and CN leave the triplet side by side on its top edge, where the quad sits in the
+       sketched floorplan of the core (``doc/floorplan.md``). Every net between blocks carries
+       the capacitance of its run in that sketch in ``cells/gadmix.sp``, until a top level is
+       drawn.
+     - ``lo_leakage`` and the two-tone benches with the estimates, at every corner
    * - DC-7
      - Every operating point started with a singular matrix (at ``xdut.qbn`` or a tail emitter)
        and a NaN through the HBT temperature limiter before gmin stepping.

@@ -3,8 +3,8 @@
 gadmix is a Ku-band up-conversion mixer IP on IHP SG13G2 for the transmit path of a
 satellite-terminal radio. It moves a differential IF near 1 GHz to about 14 GHz with a 13 GHz
 LO. It is a double-balanced Gilbert cell whose IF transconductor is a multi-tanh triplet: a
-centre pair of equal emitters and two outer pairs with an emitter-area ratio of 28, offset by
-±VT ln 28 so that their transconductance curves add up to a wider, flatter one. A range pin
+centre pair of equal emitters and two outer pairs with an emitter-area ratio of 11, offset by
+±VT ln 11 so that their transconductance curves add up to a wider, flatter one. A range pin
 selects between the linear range, in which all three pairs run, and the low-power range, in
 which both outer tails are off and only the centre pair runs.
 Every transistor is an npn13G2 at 3.3 V, apart from the sg13_hv MOS of the bias cell, the range
@@ -13,7 +13,7 @@ control and the LO buffer's sinks.
 ```
  LOP/LON ──[100R]── emitter followers ── CML limiter ── cmim + rppd divider ──► quad bases
  VCC ── rppd loads ── OUTP/OUTN ◄── switching quad ◄── triplet collectors
- IFP/IFN ──[100R]──► triplet: outer 140:5 | centre 48:48 | outer 5:140
+ IFP/IFN ──[100R]──► triplet: outer 132:12 | centre 48:48 | outer 12:132
                              tail 14 cells   16 cells     14 cells
                              (both outer tails from one shared reference)
  RANGE ── range_ctl ──► outer reference current, outer tail base line, quad-base sinks
@@ -176,12 +176,17 @@ CPU time), each with three runs at a time.
 
 ## How it works
 
-The triplet's centre pair has 48 unit emitters a side, each over its own 87.5 ohm rppd. The
-area keeps the pair's offset, and so the LO leakage, low, and the resistors give it the same
-degeneration that 16 bare units would, which is where the equiripple balance with the outer
-pairs was found. The outer pairs are 140:5 units. The small side's own emitter resistance skews
-their curves, and that holds the IM3 slope near 3 dB/dB at tt and slow_cold instead of swinging
-around a cubic null.
+The triplet's centre pair has 48 unit emitters a side, each over its own 160 ohm rppd. The
+area keeps the pair's offset, and so the LO leakage, low. The outer pairs are 132:12 units, and
+every outer unit sits over its own 72 ohm rppd. On the small side those resistors skew the outer
+curves, which holds the IM3 slope near 3.15 dB/dB instead of letting it swing around a cubic
+null. An npn13G2's own emitter resistance (28.5 ohm at 27 C for one unit) moves by -26 % and
++30 % between the hot and cold corners, while the tails are VT ln 8 over an rppd. With the rppd
+carrying most of every unit's degeneration, the skew is a ratio of rppd, and each pair's
+R_E I / V_T holds within 7 % of its tt value (table below), so every corner sits at the same
+point of the curve. The point was set on the two-tone benches with the slope at 3.1 to 3.2 at
+every corner. The triplet's gm then has one broad maximum, with no ripple, both on the
+specified DC sweep and on the isothermal one that `gm_sweep` runs beside it.
 
 The tails are rows of unit cells, each an npn13G2 over its own rppd, mirrored from identical
 diode-connected cells at the same current density. Both outer tails hang from one shared
@@ -246,11 +251,25 @@ spacing rules on every drawn cell (`make rules`). The planted layout fault,
 `tests/faults/triplet_collector.patch`, moves one centre unit to the other collector line and
 is caught by LVS.
 
+Each row of units returns its emitter current on a Metal3 track under its rppd feet. The track
+is strapped at both ends and sized so that the drop along it stays under a tenth of a unit's
+own degeneration drop (its rppd and its own 28.5 ohm at the fast_hot tail currents). The script
+prints each hand figure as it draws and keeps it beside the width. The triplet's worst rows are
+0.64 mV against 6.5 mV (outer rows, 1.55 mA on 4.7 um) and 1.6 mV against 16.3 mV (centre
+rows, 2.1 mA on 2.5 um); the tails' rows are 20 mV against 350 mV on 0.8 um. The triplet's
+extracted wiring puts 0.87 pF on each of CP and CN (0.76 pF before the redraw).
+
+No top level is drawn yet, so the nets between blocks carry wire-load estimates in
+`cells/gadmix.sp`, from a sketched floorplan of the core (`doc/floorplan.md`, `make
+floorplan`). The quad sits on the triplet's top edge, where CP and CN leave side by side, so
+those runs are 10 to 13 um; the longest runs are the bias lines to the LO buffer (37 fF each on
+IFB and LOB).
+
 | cell | arrangement | dummies |
 |---|---|---|
 | quad (`doc/quad.png`) | 4 rows of 8, rows by emitter node, columns by collector node, every device and every pair centred on the array | 8 |
-| triplet (`doc/triplet.png`) | centre pair 4 by 24 in a checkerboard, each unit over its rppd; each outer pair 5 by 29 with its 5 small units in a plus at the centroid | 28 |
-| tails (`doc/tails.png`) | centre row of 16 with the reference in the middle; outer 2 by 15 with both references in the middle and A and B interleaved | 6 |
+| triplet (`doc/triplet.png`, 192.8 by 263.5 um) | three blocks stacked (outer pair A, centre pair, outer pair B), every unit over its own rppd, rows of 24 with their return tracks strapped at both ends; centre pair 4 rows in a checkerboard; each outer pair 6 rows with its 12 small units at the centroid; CP and CN leave side by side on the top edge | 32 |
+| tails (`doc/tails.png`, 129.2 by 54.2 um) | centre row of 16 with the reference in the middle; outer 2 by 15 with both references in the middle and A and B interleaved; ground tracks strapped at both ends | 6 |
 
 ## Using it
 
@@ -261,6 +280,7 @@ is caught by LVS.
 | `make cells` | regenerates the unit arrays and the VCE probe list |
 | `make layout` | draws the quad, triplet and tails into `build/gds/` where they are missing or older than their netlist or the layout script |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn cells |
+| `make floorplan` | the floorplan sketch of the core from the drawn cells and the wire-load estimates of the nets between blocks (`doc/floorplan.md`, `doc/floorplan.png`) |
 | `make dc-levels` | operating points at the supply and temperature extremes, `doc/dc_levels.md` |
 | `make self-heating` | the upconvert floor bins, gain and LO swing with self-heating switched off one cell at a time (`CORNER`), `build/self_heating/CORNER/table.md` |
 | `make rotated` | the delay-rotated two-tone runs of both ranges (`CORNER`, a comma list), IM3 without the fundamentals' leakage, `build/rotated/CORNER/rotated.md` |

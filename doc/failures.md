@@ -295,3 +295,60 @@ A least-squares fit to the collector current over +-400 mV leaves 0.02 % rms, bu
 coefficient near zero was 25 % larger than the sweep's (-0.74 against -0.59 A/V^3 at tt), which
 puts IM3 about 2 dB high. The fit now refines the whole-sweep result with the transconductance
 within +-100 mV weighted ten times, which brings the cubic coefficient within 5 %.
+
+## Outer skew that did not follow the bias
+The outer pairs' skew was the five small units' own emitter resistance. The kit gives it as
+28.5 ohm for an Nx = 1 npn13G2 at 27 C, times 0.73 to 1.27 over the HBT corners and
+(T/300 K)^-0.42, while the tails are VT ln 8 over an rppd. Fitted to isothermal DC sweeps of the
+triplet with the real bias and tails (scratch runs of the schematic), the outer pairs' R_E I / V_T
+was 1.04 at tt, 1.21 at slow_cold and 0.89 at fast_hot, so the IM3 slope swung from 3.15 at
+slow_cold to 2.86 at fast_hot (extracted) and the point could not move closer to the cubic null
+at any corner. Every outer unit now sits over its own rppd, which carries most of its emitter
+resistance, and the fitted R_E I / V_T of every pair stays within 7 % of tt (`triplet_skew`).
+
+## Linear OIP3 at slow_cold short of +5 dBm, three attempts
+With the skew tracking, every corner sits at nearly the same IM3 slope, and at a given slope
+the triplet's intercept current follows its tail current. The PTAT tails are 29 % lower at
+slow_cold than at tt, so slow_cold stays about 3 dB under tt whatever the shape. What is left to
+choose is the intercept at a given slope. Isothermal DC sweeps with a numerical two-tone through
+the curve (scratch runs, schematic) ranked the shapes, taking the worse of both levels as the
+benches do. A first ranking took the lower level alone and favoured points near a cubic null.
+Each attempt below was then run as `twotone_linear` at the three corners on a scratch copy of
+commit 0be63fa with only the triplet changed (schematic netlists, no wire loads):
+
+| attempt | outer pairs, outer rppd, centre rppd | tt | slow_cold | fast_hot | units, no dummies |
+|---|---|---|---|---|---|
+| 1 | 144:12, 80 ohm, 160 ohm | +7.36 dBm (3.16, 3.11) | +4.37 dBm (3.20, 3.18) | +9.74 dBm (3.12, 3.04) | 408 |
+| 2 | 160:16, 100 ohm, 160 ohm | +7.38 dBm (3.11, 3.07) | +4.58 dBm (3.15, 3.12) | +9.57 dBm (3.09, 3.02) | 448 |
+| 3 | 224:8, 20 ohm, 87.5 ohm | +8.09 dBm (3.07, 2.99) | +5.18 dBm (3.15, 3.10) | +9.93 dBm (3.03, 2.92) | 560 |
+
+The IM3 slopes follow each figure in parentheses. The large area ratio of attempt 3 gives about
+0.8 dB more intercept at the same slope, and it meets +5 dBm. It costs a large triplet: the
+linear two-tone at tt took 1005 s of CPU against 632 s for the landed triplet of commit 0be63fa
+(both runs side by side on this machine), which would take the whole CI to about 180 CPU
+minutes against its 150. Its 20 ohm rppd also carry only 41 % of each outer unit's emitter
+resistance. The landed point is attempt 2's curve with fewer units: 132:12 at 72 ohm, the same
+per-side resistances as 160:16 at 100 ohm but at A = 11, because A = 10 missed the triplet's gm
+droop row at slow_cold (-3.04 dB against -3 dB). Its figures are in the README.
+
+## Layout: return tracks that doubled the collector capacitance
+The first redraw sized each row's return track so that the drop along it stayed under a tenth
+of the unit's rppd drop. Rows of 32 units then needed 20 to 22 um of Metal3, and with 232 units
+an outer pair the outer tracks reached 23 um. Every track runs under the Metal4 collector
+lines, so CP carried 2.4 pF of wiring against 0.76 pF before. The tracks are now sized against
+the unit's whole degeneration, its rppd and its own emitter resistance, on rows of about 24
+units: 4.7 um on the outer rows and 2.5 um on the centre rows, and CP carries 0.87 pF.
+
+## Layout: straps fed from one end
+With the end straps of the outer blocks fed from below, the drop from the first row to the last
+was 4.9 mV, twice the unit's degeneration drop. Each net's Metal5 feeder now joins its straps at
+the middle of its rows, which leaves 0.26 mV from the feed to the farthest row.
+
+## Layout: TopMetal1 vias at the ends of the collector risers
+KLayout's DRC flagged TV1.d at the ends of the TopMetal1 lines that take CP and CN to the top
+edge: the lines ended flush with the last bus, so the via was not enclosed. They now run 0.5 um
+past the end buses.
+
+## Layout: GDS records over 32 kB
+At the largest unit counts the merged shapes passed 32 kB a record, which KLayout warned about
+when reading the file back. The script now splits polygons at 4000 points.
