@@ -313,10 +313,9 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - The outer pairs' skew is the small units' own emitter resistance, which does not track
        the bias.
      - serious
-     - Every outer unit sits over its own 72 ohm rppd and every centre unit over 160 ohm, so the
-       rppd carry most of each pair's degeneration. Outer pairs of 132:12 (A = 11). Each pair's
-       fitted R_E I / V_T stays within 7 % of tt, and the IM3 slopes lie within 3.0 to 3.2 at
-       every corner. Linear OIP3 at slow_cold is SC_OIP3 (extracted), short of the +5 dBm aim:
+     - Every outer unit sits over its own 33 ohm rppd and every centre unit over 160 ohm, so the
+       rppd carry most of each pair's degeneration. Outer pairs of 88:8 (A = 11). Each pair's
+       fitted R_E I / V_T stays within 12 % of tt, and the IM3 slopes lie at SLOPES. Linear OIP3 at slow_cold is SC_OIP3 (extracted), short of the +5 dBm aim:
        with the skew tracking, slow_cold sits about 3 dB under tt because the PTAT tails are
        29 % lower there. Three attempts are recorded in ``doc/failures.md``; the one that met
        +5 dBm (A = 28, 8 small units) needs a triplet that takes the CI to about 180 CPU
@@ -336,9 +335,9 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - Every row track in the triplet and the tails is strapped at both ends and sized so that
        the drop along it stays under a tenth of a unit's degeneration drop (rppd and its own
        emitter resistance, fast_hot currents). ``layout/draw.py`` prints the hand figure of each
-       block's worst row as it draws, and keeps it beside the width: triplet 0.64 mV against
-       6.5 mV (outer rows) and 1.6 mV against 16.3 mV (centre rows), tails 20 mV against
-       350 mV. The straps are fed at the middle of their rows (0.26 mV to the farthest row).
+       block's worst row as it draws, and keeps it beside the width: triplet 0.59 mV against
+       6.0 mV (outer rows) and 1.6 mV against 16.3 mV (centre rows), tails 20 mV against
+       350 mV. The straps are fed at the middle of their rows (0.19 mV to the farthest row).
      - the layout script's printed figures and comments; DRC and LVS of the triplet and the
        tails
    * - DC-6

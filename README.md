@@ -13,7 +13,7 @@ control and the LO buffer's sinks.
 ```
  LOP/LON ──[100R]── emitter followers ── CML limiter ── cmim + rppd divider ──► quad bases
  VCC ── rppd loads ── OUTP/OUTN ◄── switching quad ◄── triplet collectors
- IFP/IFN ──[100R]──► triplet: outer 132:12 | centre 48:48 | outer 12:132
+ IFP/IFN ──[100R]──► triplet: outer 88:8 | centre 48:48 | outer 8:88
                              tail 14 cells   16 cells     14 cells
                              (both outer tails from one shared reference)
  RANGE ── range_ctl ──► outer reference current, outer tail base line, quad-base sinks
@@ -32,43 +32,77 @@ curves. What is not met stands in `signoff/pending`.
 
 | row | limit | extracted tt | slow_cold | fast_hot | model tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.93 dB | 4.93 dB | 4.97 dB | | | |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.93 dBm | +4.26 dBm | +10.21 dBm | +8.01 dBm | +3.28 dBm | rejected |
-| linear OIP3, stretch | >= +6 dBm | +7.93 dBm | +4.26 dBm | +10.21 dBm | | | |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.00, 3.01 | 3.15, 3.14 | 2.86, 2.91 | 2.96, 2.95 | 3.08, 3.08 | 2.68, 2.67 |
-| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.08 dB | 0.98 dB | no figure |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -4.03 dBm | -6.65 dBm | -2.05 dBm | | | |
-| IM3 slopes, low-power | 2.7 to 3.3 | 2.99, 2.96 | 2.98, 2.96 | 2.99, 2.96 | | | |
-| linear gain at -35 dBm | >= -1 dB | 6.40 dB | 6.45 dB | 6.50 dB | 6.58 dB | 6.22 dB | |
-| low-power gain at -40 dBm | >= -1 dB | 4.82 dB | 4.77 dB | 4.88 dB | | | |
-| output P1dB, linear (own row) | >= -7.6 dBm | | | | -2.5 dBm | -6.3 dBm | +0.2 dBm |
-| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.4 dBm | -18.1 dBm | -13.2 dBm |
+| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.06 dB | 4.13 dB | 4.04 dB | | | |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.91 dBm | +4.31 dBm | +10.62 dBm | rejected | +3.35 dBm | rejected |
+| linear OIP3, stretch | >= +6 dBm | +7.91 dBm | +4.31 dBm | +10.62 dBm | | | |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.22, 3.18 | 3.23, 3.20 | 3.15, 3.15 | 3.30, 3.30 | 3.22, 3.22 | 3.49, 3.48 |
+| model against transistors, linear OIP3 | <= 1.5 dB | | | | no figure | 0.96 dB | no figure |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.64 dBm | -6.23 dBm | -1.67 dBm | | | |
+| IM3 slopes, low-power | 2.7 to 3.3 | 3.00, 2.95 | 3.01, 2.96 | 3.00, 2.95 | | | |
+| linear gain at -35 dBm | >= -1 dB | 8.03 dB | 8.11 dB | 8.11 dB | | 7.82 dB | |
+| low-power gain at -40 dBm | >= -1 dB | 3.99 dB | 4.02 dB | 3.98 dB | | | |
+| output P1dB, linear (own row) | >= -7.6 dBm | | | | -3.9 dBm | -7.1 dBm | -1.3 dBm |
+| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.0 dBm | -17.7 dBm | -12.9 dBm |
 | VCE, linear two-tone | 0.3 to 1.5 V | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V | | | |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.46 to 1.27 V | 0.48 to 1.30 V | 0.44 to 1.43 V | | | |
-| LO leakage, worst of 20 samples, linear | <= -32 dBm | -36.1 dBm | -38.5 dBm | -34.1 dBm | | | |
-| LO leakage, worst of 20 samples, low-power | <= -32 dBm | -38.7 dBm | -41.0 dBm | -36.8 dBm | | | |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V | | | |
+| LO leakage, worst of 20 samples, linear (power mean) | <= -32 dBm | -40.3 dBm (-46.4) | -42.3 dBm (-47.9) | -38.7 dBm (-45.0) | | | |
+| LO leakage, worst of 20 samples, low-power (power mean) | <= -32 dBm | -41.4 dBm (-47.7) | -43.4 dBm (-49.5) | -39.7 dBm (-46.2) | | | |
 | supply current, linear | <= 36 mA | 33.0 mA | | | | | |
 | supply current, low-power | <= 22 mA | 18.8 mA | | | | | |
-| range-step settling | <= 200 ns | 5.4 ns | 5.5 ns | 4.9 ns | | | |
+| range-step settling | <= 200 ns | 5.4 ns | 5.3 ns | 4.9 ns | | | |
 | bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us | | | |
 | outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.013 % | 0.014 % | | | |
-| triplet transconductance at zero input (own row) | >= 90 mS | 124 mS | 113 mS | 139 mS | | | |
-| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.346 V | 0.341 V | 0.350 V | | | |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -117.2 dBm | -115.5 dBm | -114.6 dBm | | | |
+| triplet transconductance at zero input (own row) | >= 90 mS | 149 mS | 134 mS | 166 mS | | | |
+| each pair's R_E I / V_T, centre (own row) | 0.788 to 1.066 | 0.927 | 0.981 | 0.874 | | | |
+| each pair's R_E I / V_T, outer A and B (own rows) | 1.039 to 1.405 | 1.222 | 1.359 | 1.110 | | | |
+| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.347 V | 0.341 V | 0.351 V | | | |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.1 dBm | -116.6 dBm | -112.4 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit 0a604de on this machine, with an
-empty HOME (SIGNOFF OPEN for gadmix, SIGNOFF PASS for the three drawn cells, both circuit
-faults and the layout fault caught), with all 60 leakage samples run. A rejected pair has an IM3
-slope outside 2.7 to 3.3 dB/dB, so the bench prints no OIP3 for it. The model's own pair at
-fast_hot lies at 2.68 and 2.67, outside the window, and so the model's error at fast_hot has no
-figure. `make model-sweeps` was not run on this limiter, so the model's low-power columns are
-empty. signoff's table marks the extracted figures "met on the schematic"; each run folder's
+The figures come from `.ci/run` in a fresh clone of commit 1d41cd3 on this machine, with an
+empty HOME, with all 60 leakage samples run. A rejected pair has an IM3 slope outside 2.7 to
+3.3 dB/dB, so the bench prints no OIP3 for it. The model's own pair lies outside the window at
+tt and fast_hot (slopes 3.30 and 3.49), so the model's error has a figure at slow_cold alone.
+Each leakage cell gives the worst of 20 samples and, in parentheses, the power mean of the 20.
+signoff's table marks the extracted figures "met on the schematic"; each run folder's
 `cells.spice` holds the three drawn cells as extracted by Magic.
+
+### Triplet point
+
+The outer pairs' skew now comes from rppd, so it follows the PTAT tails over corners. The
+`triplet_skew` bench fits each pair's emitter resistance as the model's block runs do, but on
+DC sweeps with self-heating off in every npn13G2, and prints R_E I / V_T with each pair's own
+tail (`.ci/run` of commit 1d41cd3, extracted):
+
+| pair | tt | slow_cold | fast_hot | slow_cold, fast_hot against tt |
+|---|---|---|---|---|
+| centre | 0.927 | 0.981 | 0.874 | +5.8 %, -5.7 % |
+| outer A, outer B | 1.222 | 1.359 | 1.110 | +11.2 %, -9.2 % |
+
+The earlier triplet, whose skew was the small units' own emitter resistance, gave 1.04, 1.21 and
+0.89 for its outer pairs on the same fit (+16 % and -14 %, scratch runs of its schematic). With
+the skew tracking, every corner sits at nearly the same IM3 slope (3.15 to 3.23 on the lower
+side), where the earlier triplet spread from 2.86 at fast_hot to 3.15 at slow_cold. At a given
+slope the triplet's intercept current follows its tail current, and the PTAT tails are 29 %
+lower at slow_cold than at tt, so slow_cold stays about 3.6 dB under tt. Linear OIP3 at
+slow_cold is therefore +4.31 dBm, short of the +5 dBm that the point was meant to reach and of
+the +6 dBm stretch row; `doc/failures.md` gives the three attempts. The one that reached
++5.18 dBm (schematic) needs outer pairs of 224:8, and its mixer benches cost so much more that
+the CI would pass 180 CPU minutes. Every IM3 slope lies inside the specification's 2.7 to 3.3,
+but the lower side reaches 3.22 and 3.23 at tt and slow_cold, above the 3.2 that the point
+aimed for; a lower slope costs about 0.3 dB of OIP3 for each 0.03 (isothermal sweeps of the
+triplet, scratch runs).
+
+`gm_sweep` runs the specified DC sweep and, beside it, the same sweep with self-heating off. Both
+show one broad maximum with no ripple at every corner (149 and 147 mS at tt, 134 and 134 mS at
+slow_cold, 166 and 163 mS at fast_hot), and so does the ideal summed sech-squared curve for
+A = 11 with the tails' 1.12 ratio.
 
 The same rows on the schematic netlists of every cell (estimated wire loads in place of the
 drawn cells' extraction), from `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower
 upconvert --corner tt,slow_cold,fast_hot --schematic` on the cells of commit 1235e78, under the
-earlier sign-off options (`gmin=1e-9`; not run again under `gmin=1e-10`):
+earlier sign-off options (`gmin=1e-9`; not run again under `gmin=1e-10`). These cells hold the
+earlier triplet (140:5 outer pairs with no outer rppd), and the table was not run again on the
+present one:
 
 | row (schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -102,7 +136,8 @@ degrees), so that every run starts from the same operating point, and sums the c
 that both fundamentals' leakage cancels. The 0-degree runs are the sign-off benches' own. The
 table gives the linear range from `make rotated CORNER=tt`, `slow_cold` and `fast_hot` on the
 netlists of commit 1235e78 (the limiter that landed, extracted), 25 min of wall time and about
-37 min of CPU time a corner with two runs at a time.
+37 min of CPU time a corner with two runs at a time. Those netlists hold the earlier triplet
+(140:5 outer pairs with no outer rppd); `make rotated` has not been run on the present one.
 
 | corner | tones | side | IM3 plain | IM3 rotated | plain - rotated | leakage |
 |---|---|---|---|---|---|---|
@@ -170,21 +205,21 @@ twotone_lowpower --corner fast_slow_passives` under the options the sign-off now
 watch list. The linear pair at ff with worst-case passives is rejected, as fast_hot was before
 the limiter's tail stopped following VCC. The low-power VCE at the same crossing meets 0.3 V by
 0.2 mV, in the limiter's on side, whose tail current then rose with VCC. The crossings have not
-been run again on the new limiter. The supply crossings took 23 min 22 s and 6 min 52 s of
+been run again on the new limiter, and the table holds the earlier triplet. The supply crossings took 23 min 22 s and 6 min 52 s of
 wall time (21.1 and 19.5 min of CPU time), and the passives crossings 21 min 9 s (29.6 min of
 CPU time), each with three runs at a time.
 
 ## How it works
 
 The triplet's centre pair has 48 unit emitters a side, each over its own 160 ohm rppd. The
-area keeps the pair's offset, and so the LO leakage, low. The outer pairs are 132:12 units, and
-every outer unit sits over its own 72 ohm rppd. On the small side those resistors skew the outer
+area keeps the pair's offset, and so the LO leakage, low. The outer pairs are 88:8 units, and
+every outer unit sits over its own 33 ohm rppd. On the small side those resistors skew the outer
 curves, which holds the IM3 slope near 3.15 dB/dB instead of letting it swing around a cubic
 null. An npn13G2's own emitter resistance (28.5 ohm at 27 C for one unit) moves by -26 % and
 +30 % between the hot and cold corners, while the tails are VT ln 8 over an rppd. With the rppd
-carrying most of every unit's degeneration, the skew is a ratio of rppd, and each pair's
-R_E I / V_T holds within 7 % of its tt value (table below), so every corner sits at the same
-point of the curve. The point was set on the two-tone benches with the slope at 3.1 to 3.2 at
+carrying most of every unit's degeneration, the skew is mostly a ratio of rppd, and each pair's
+R_E I / V_T holds within 12 % of its tt value (table below), so every corner sits at nearly the
+same point of the curve. The point was set on the two-tone benches with the slope at 3.1 to 3.2 at
 every corner. The triplet's gm then has one broad maximum, with no ripple, both on the
 specified DC sweep and on the isothermal one that `gm_sweep` runs beside it.
 
@@ -255,20 +290,20 @@ Each row of units returns its emitter current on a Metal3 track under its rppd f
 is strapped at both ends and sized so that the drop along it stays under a tenth of a unit's
 own degeneration drop (its rppd and its own 28.5 ohm at the fast_hot tail currents). The script
 prints each hand figure as it draws and keeps it beside the width. The triplet's worst rows are
-0.64 mV against 6.5 mV (outer rows, 1.55 mA on 4.7 um) and 1.6 mV against 16.3 mV (centre
+0.59 mV against 6.0 mV (outer rows, 2.3 mA on 7.6 um) and 1.6 mV against 16.3 mV (centre
 rows, 2.1 mA on 2.5 um); the tails' rows are 20 mV against 350 mV on 0.8 um. The triplet's
-extracted wiring puts 0.87 pF on each of CP and CN (0.76 pF before the redraw).
+extracted wiring puts 0.77 pF on each of CP and CN, as before the redraw.
 
 No top level is drawn yet, so the nets between blocks carry wire-load estimates in
 `cells/gadmix.sp`, from a sketched floorplan of the core (`doc/floorplan.md`, `make
 floorplan`). The quad sits on the triplet's top edge, where CP and CN leave side by side, so
-those runs are 10 to 13 um; the longest runs are the bias lines to the LO buffer (37 fF each on
-IFB and LOB).
+those runs are 10 to 13 um; the longest runs are the bias lines to the LO buffer (34 fF on IFB
+and 33 fF on LOB).
 
 | cell | arrangement | dummies |
 |---|---|---|
 | quad (`doc/quad.png`) | 4 rows of 8, rows by emitter node, columns by collector node, every device and every pair centred on the array | 8 |
-| triplet (`doc/triplet.png`, 192.8 by 263.5 um) | three blocks stacked (outer pair A, centre pair, outer pair B), every unit over its own rppd, rows of 24 with their return tracks strapped at both ends; centre pair 4 rows in a checkerboard; each outer pair 6 rows with its 12 small units at the centroid; CP and CN leave side by side on the top edge | 32 |
+| triplet (`doc/triplet.png`, 192.8 by 216.4 um) | three blocks stacked (outer pair A, centre pair, outer pair B), every unit over its own rppd, rows of 24 with their return tracks strapped at both ends; centre pair 4 rows in a checkerboard; each outer pair 4 rows with its 8 small units at the centroid; CP and CN leave side by side on the top edge | 24 |
 | tails (`doc/tails.png`, 129.2 by 54.2 um) | centre row of 16 with the reference in the middle; outer 2 by 15 with both references in the middle and A and B interleaved; ground tracks strapped at both ends | 6 |
 
 ## Using it

@@ -3,7 +3,7 @@
 gadmix is a Ku-band up-conversion mixer for the transmit path of a satellite-terminal radio on
 IHP SG13G2. It moves a differential IF near 1 GHz to about 14 GHz with a 13 GHz LO. It is a
 double-balanced Gilbert cell whose IF transconductor is a multi-tanh triplet: a centre pair of
-equal emitters beside two outer pairs with an emitter-area ratio of 28, whose offset curves add
+equal emitters beside two outer pairs with an emitter-area ratio of 11, whose offset curves add
 up to a wider and flatter transconductance. Its main figure is the output third-order
 intercept (OIP3). A CMOS range pin selects the linear range, in which all three pairs run, or
 the low-power range, in which the outer tails are off and only the centre pair runs.
@@ -18,7 +18,7 @@ the low-power range, in which the outer tails are off and only the centre pair r
  OUTP/OUTN <------ switching quad <------ CML limiter <-- emitter followers <-- LOP/LON
                         ^                                 (100 ohm termination)
                         |
- IFP/IFN ---[100R]--> multi-tanh triplet: outer 140:5 | centre 48:48 | outer 5:140
+ IFP/IFN ---[100R]--> multi-tanh triplet: outer 88:8 | centre 48:48 | outer 8:88
                         ^                    tail 14 cells   16 cells   14 cells
                         |
  RANGE ---> range control ---> outer tails on or off (sg13_hv switches in the mirror bias)

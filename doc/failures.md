@@ -304,7 +304,7 @@ triplet with the real bias and tails (scratch runs of the schematic), the outer 
 was 1.04 at tt, 1.21 at slow_cold and 0.89 at fast_hot, so the IM3 slope swung from 3.15 at
 slow_cold to 2.86 at fast_hot (extracted) and the point could not move closer to the cubic null
 at any corner. Every outer unit now sits over its own rppd, which carries most of its emitter
-resistance, and the fitted R_E I / V_T of every pair stays within 7 % of tt (`triplet_skew`).
+resistance, and the fitted R_E I / V_T of every pair stays within 12 % of tt (`triplet_skew`).
 
 ## Linear OIP3 at slow_cold short of +5 dBm, three attempts
 With the skew tracking, every corner sits at nearly the same IM3 slope, and at a given slope
@@ -327,9 +327,17 @@ The IM3 slopes follow each figure in parentheses. The large area ratio of attemp
 linear two-tone at tt took 1005 s of CPU against 632 s for the landed triplet of commit 0be63fa
 (both runs side by side on this machine), which would take the whole CI to about 180 CPU
 minutes against its 150. Its 20 ohm rppd also carry only 41 % of each outer unit's emitter
-resistance. The landed point is attempt 2's curve with fewer units: 132:12 at 72 ohm, the same
-per-side resistances as 160:16 at 100 ohm but at A = 11, because A = 10 missed the triplet's gm
-droop row at slow_cold (-3.04 dB against -3 dB). Its figures are in the README.
+resistance.
+
+A first landing took attempt 2's per-side resistances at A = 11 (132:12 over 72 ohm), because
+A = 10 missed the triplet's gm droop row at slow_cold (-3.04 dB against -3 dB). On the
+extracted netlists (`.ci/run` of commit a94f27f) it gave +7.37, +4.10 and +9.70 dBm at tt,
+slow_cold and fast_hot, with the lower IM3 slope at slow_cold at 3.21, and its CI took
+308 CPU minutes. One leakage sample of that netlist took 1.45 times the CPU time of the earlier
+triplet's, side by side. The cost came from the 264 new rppd and their emitter nodes, which
+also carried 5,453 coupling capacitors in the extraction against 1,566. The landed point keeps
+the curve with fewer units: 88:8 over 33 ohm (the kit's shortest rppd, 54 % of each unit's
+emitter resistance at 27 C). Its figures are in the README.
 
 ## Layout: return tracks that doubled the collector capacitance
 The first redraw sized each row's return track so that the drop along it stayed under a tenth
@@ -337,12 +345,12 @@ of the unit's rppd drop. Rows of 32 units then needed 20 to 22 um of Metal3, and
 an outer pair the outer tracks reached 23 um. Every track runs under the Metal4 collector
 lines, so CP carried 2.4 pF of wiring against 0.76 pF before. The tracks are now sized against
 the unit's whole degeneration, its rppd and its own emitter resistance, on rows of about 24
-units: 4.7 um on the outer rows and 2.5 um on the centre rows, and CP carries 0.87 pF.
+units: 7.6 um on the outer rows and 2.5 um on the centre rows, and CP carries 0.77 pF.
 
 ## Layout: straps fed from one end
 With the end straps of the outer blocks fed from below, the drop from the first row to the last
 was 4.9 mV, twice the unit's degeneration drop. Each net's Metal5 feeder now joins its straps at
-the middle of its rows, which leaves 0.26 mV from the feed to the farthest row.
+the middle of its rows, which leaves 0.19 mV from the feed to the farthest row.
 
 ## Layout: TopMetal1 vias at the ends of the collector risers
 KLayout's DRC flagged TV1.d at the ends of the TopMetal1 lines that take CP and CN to the top

@@ -8,7 +8,7 @@ each run's capacitance to substrate and series resistance. The loads go once a t
 drawn and extracted.
 
 Every figure below comes from `doc/floorplan.py` on the drawn cells as they were when it ran,
-with the triplet at 192.8 by 263.5 um, its CP and CN pins side by side on TopMetal1 at its top
+with the triplet at 192.8 by 216.4 um, its CP and CN pins side by side on TopMetal1 at its top
 edge, its emitter pins at its bottom edge and its IFP and IFN straps on opposite edges. The
 script reads the cells' outlines and port labels at run time, so when a drawn cell changes we
 run it again (`$PYTHON_EXE doc/floorplan.py`). It prints the tables below and the netlist
@@ -41,7 +41,7 @@ own and the net's load is their sum.
 ## Block outlines
 
 The drawn cells' outlines are their GDS bounding boxes. A schematic block's area is the sum of
-its device footprints times 1.85, which is the ratio of outline to device footprint over the
+its device footprints times 2.06, which is the ratio of outline to device footprint over the
 three drawn cells. The footprints are counted from `cells/*.sp` as follows:
 
 - an npn13G2 unit is the kit cell with its substrate ring, 6.7 by 7.11 um (47.6 um^2)
@@ -53,13 +53,13 @@ three drawn cells. The footprints are counted from `cells/*.sp` as follows:
 | block | npn13G2 units | rppd (um^2) | cmim (um^2) | MOS width (um) | footprint (um^2) | outline (um) |
 |---|---|---|---|---|---|---|
 | quad (drawn) | 40 | 0 | 0 | 0 | 1905 | 33.7 x 70.0 |
-| triplet (drawn) | 416 | 7668 | 0 | 0 | 27485 | 192.8 x 263.5 |
+| triplet (drawn) | 312 | 4970 | 0 | 0 | 19833 | 192.8 x 216.4 |
 | tails (drawn) | 53 | 578 | 0 | 0 | 3102 | 129.2 x 54.2 |
-| lo_buffer | 45 | 505 | 4152 | 1296 | 9842 | 135.0 x 135.0 |
-| loads | 0 | 57 | 0 | 0 | 57 | 8.6 x 12.2 |
-| if_term | 0 | 27 | 0 | 0 | 27 | 5.9 x 8.5 |
-| range_ctl | 0 | 0 | 0 | 135 | 622 | 33.9 x 33.9 |
-| bias | 17 | 83 | 973 | 1186 | 6110 | 168.2 x 67.3 |
+| lo_buffer | 45 | 505 | 4152 | 1296 | 9842 | 142.3 x 142.3 |
+| loads | 0 | 57 | 0 | 0 | 57 | 9.0 x 12.9 |
+| if_term | 0 | 27 | 0 | 0 | 27 | 6.2 x 8.9 |
+| range_ctl | 0 | 0 | 0 | 135 | 622 | 35.8 x 35.8 |
+| bias | 17 | 83 | 973 | 1186 | 6110 | 177.2 x 70.9 |
 
 The quad's outline is given as placed, after its quarter turn.
 
@@ -96,30 +96,30 @@ TopMetal1, so they run on TopMetal2, and IFN follows IFP there.
 | CN | quad, triplet | TopMetal1 | 4 | 10.0 | 1.3 | 0.04 |
 | OUTP | loads, quad | Metal5 | 4 | 10.0 | 1.1 | 0.22 |
 | OUTN | loads, quad | Metal5 | 4 | 14.0 | 1.4 | 0.31 |
-| QBP | lo_buffer, quad | Metal4 | 2 | 12.2 | 1.0 | 0.54 |
-| QBN | lo_buffer, quad | Metal4 | 2 | 11.2 | 1.0 | 0.49 |
+| QBP | lo_buffer, quad | Metal4 | 2 | 13.3 | 1.1 | 0.58 |
+| QBN | lo_buffer, quad | Metal4 | 2 | 15.0 | 1.3 | 0.66 |
 | IFP | if_term, triplet | TopMetal2 | 2 | 200.8 | 13.9 | 1.10 |
 | IFN | if_term, triplet | TopMetal2 | 2 | 10.0 | 0.8 | 0.05 |
 | EC | tails, triplet | TopMetal1 | 4 | 10.0 | 1.3 | 0.05 |
 | EA | tails, triplet | TopMetal1 | 4 | 55.2 | 5.7 | 0.25 |
 | EB | tails, triplet | TopMetal1 | 4 | 58.2 | 6.0 | 0.26 |
-| EA | range_ctl, tails | Metal3 | 1 | 40.2 | 3.1 | 3.54 |
-| EB | range_ctl, tails | Metal3 | 1 | 39.8 | 3.0 | 3.50 |
-| RC | bias, tails | Metal3 | 1 | 73.0 | 5.5 | 6.42 |
-| RO | bias, tails | Metal3 | 1 | 41.4 | 3.2 | 3.65 |
+| EA | range_ctl, tails | Metal3 | 1 | 39.6 | 3.0 | 3.48 |
+| EB | range_ctl, tails | Metal3 | 1 | 39.0 | 3.0 | 3.43 |
+| RC | bias, tails | Metal3 | 1 | 66.8 | 5.1 | 5.88 |
+| RO | bias, tails | Metal3 | 1 | 36.6 | 2.8 | 3.22 |
 | RO | range_ctl, tails | Metal3 | 1 | 23.0 | 1.8 | 2.02 |
 | ROB | range_ctl, tails | Metal3 | 1 | 20.0 | 1.6 | 1.76 |
-| VBN | bias, range_ctl | Metal3 | 1 | 60.0 | 4.5 | 5.28 |
-| IOA | bias, range_ctl | Metal3 | 1 | 60.1 | 4.6 | 5.29 |
-| IOB | bias, range_ctl | Metal3 | 1 | 60.1 | 4.6 | 5.29 |
-| IFB | bias, lo_buffer | TopMetal1 | 2 | 409.1 | 35.4 | 3.68 |
-| IFB | if_term, bias-lo_buffer run | TopMetal1 | 2 | 22.5 | 2.1 | 0.20 |
-| LOB | bias, lo_buffer | TopMetal1 | 2 | 430.7 | 37.2 | 3.88 |
-| VLS | range_ctl, lo_buffer | TopMetal2 | 2 | 332.9 | 23.0 | 1.83 |
+| VBN | bias, range_ctl | Metal3 | 1 | 52.7 | 4.0 | 4.64 |
+| IOA | bias, range_ctl | Metal3 | 1 | 52.7 | 4.0 | 4.64 |
+| IOB | bias, range_ctl | Metal3 | 1 | 52.8 | 4.0 | 4.65 |
+| IFB | bias, lo_buffer | TopMetal1 | 2 | 359.9 | 31.1 | 3.24 |
+| IFB | if_term, bias-lo_buffer run | TopMetal1 | 2 | 28.0 | 2.6 | 0.25 |
+| LOB | bias, lo_buffer | TopMetal1 | 2 | 382.6 | 33.1 | 3.44 |
+| VLS | range_ctl, lo_buffer | TopMetal2 | 2 | 290.1 | 20.1 | 1.60 |
 
 Each net's capacitance goes into `cells/gadmix.sp` as one `cparasitic` instance to ground,
-with the branches of a net summed (EA 8.7 fF, EB 9.0 fF, RO 4.9 fF, IFB 37.4 fF). QBP and QBN
-get none, because the LO buffer already carries 20 fF on each, more than the 1.0 fF of each of
+with the branches of a net summed (EA 8.7 fF, EB 8.9 fF, RO 4.6 fF, IFB 33.7 fF). QBP and QBN
+get none, because the LO buffer already carries 20 fF on each, more than the 1.1 and 1.3 fF of
 their runs. The bias cell's own 20 fF on its outputs and the range control's on ROB are taken as
 those blocks' inner wiring, so the runs from them are added in full. VCC and GND are not
 counted, and neither are the runs from the pins of the core to its pads.
@@ -138,17 +138,17 @@ the VCE probe list names. None of them matters at its node:
   and the quad emitters. The signal current passes unchanged, and the DC drop is under 1 mV.
 - OUTP and OUTN (0.22 and 0.31 ohm) are in series with the 78 ohm loads, 0.4 % of the load,
   with a DC drop of 3.5 mV at 11.45 mA.
-- QBP and QBN (0.5 ohm each) feed the bases of the quad from the LO buffer's 0.56 kohm
+- QBP and QBN (0.6 and 0.7 ohm) feed the bases of the quad from the LO buffer's 0.56 kohm
   divider and its coupling capacitors.
 - IFP and IFN (1.1 and 0.05 ohm) lie between the 50 ohm terminations and the triplet bases,
   whose input impedance is far higher.
 - EA, EB and EC (0.05 to 0.26 ohm) are in series with the tail currents. The current is
   unchanged, and the DC drop (1.9 mV on EB at 7.1 mA) comes off the tail cells' VCE, whose DC
   minimum is 0.44 V at fast_hot (`doc/dc_levels.md`).
-- The bias lines on Metal3 (1.8 to 6.4 ohm) carry 1 mA or less into diode-connected mirror
+- The bias lines on Metal3 (1.8 to 5.9 ohm) carry 1 mA or less into diode-connected mirror
   inputs, switches and gates, so their drops of a few millivolts move no current. ROB carries
   the 30 uA base current of both outer tails, 0.05 mV, the same for both.
-- IFB (3.7 ohm to the LO buffer, 0.2 ohm more to the IF termination) adds a few percent to the
+- IFB (3.2 ohm to the LO buffer, 0.3 ohm more to the IF termination) adds a few percent to the
   common-mode impedance of the IF bias (the diode stack and its 1.35 pF cmim), and the
-  differential IF does not flow through it. LOB (3.9 ohm) feeds the 2 kohm LO bias resistor,
-  and VLS (1.8 ohm) is a gate line.
+  differential IF does not flow through it. LOB (3.4 ohm) feeds the 2 kohm LO bias resistor,
+  and VLS (1.6 ohm) is a gate line.
