@@ -58,7 +58,7 @@ curves. What is not met stands in `signoff/pending`.
 | LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.347 V | 0.341 V | 0.351 V | | | |
 | simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.1 dBm | -116.6 dBm | -112.4 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit 1d41cd3 on this machine, with an
+The figures come from `.ci/run` in a fresh clone of commit b3d9ddd on this machine, with an
 empty HOME, with all 60 leakage samples run. A rejected pair has an IM3 slope outside 2.7 to
 3.3 dB/dB, so the bench prints no OIP3 for it. The model's own pair lies outside the window at
 tt and fast_hot (slopes 3.30 and 3.49), so the model's error has a figure at slow_cold alone.
@@ -71,7 +71,7 @@ signoff's table marks the extracted figures "met on the schematic"; each run fol
 The outer pairs' skew now comes from rppd, so it follows the PTAT tails over corners. The
 `triplet_skew` bench fits each pair's emitter resistance as the model's block runs do, but on
 DC sweeps with self-heating off in every npn13G2, and prints R_E I / V_T with each pair's own
-tail (`.ci/run` of commit 1d41cd3, extracted):
+tail (`.ci/run` of commit b3d9ddd, extracted):
 
 | pair | tt | slow_cold | fast_hot | slow_cold, fast_hot against tt |
 |---|---|---|---|---|
@@ -119,12 +119,13 @@ Extraction costs about 0.5 dB of gain and a fifth of the LO swing, mostly in the
 and emitter wiring, and moves linear OIP3 by less than 0.4 dB.
 
 The drawn cells pass DRC, LVS and their own rows at the three corners (`signoff/quad.toml`,
-`signoff/triplet.toml`, `signoff/tails.toml`, each SIGNOFF PASS in the same run, extracted):
+`signoff/triplet.toml`, `signoff/tails.toml`, each SIGNOFF PASS, extracted; `signoff run` on
+each configuration inside the same run):
 
 | cell row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | quad conversion, 14 GHz out over 1 GHz emitter current | >= -7 dB | -5.34 dB | -5.50 dB | -5.18 dB |
-| triplet gm droop at +-80 mV | >= -3 dB | -0.66 dB | -1.81 dB | -0.21 dB |
+| triplet gm droop at +-80 mV | >= -3 dB | -1.75 dB | -2.91 dB | -1.09 dB |
 | tails, outer-to-centre tail ratio | 1.09 to 1.15 | 1.117 | 1.116 | 1.116 |
 
 ### IM3 read by delay rotation
@@ -163,13 +164,16 @@ low-power range plain and rotated agree within 0.34 dB at every corner and level
 
 ### What stays open
 
-The simulator floor of the upconvert bench (own row, -128 dBm) is -114.6 dBm at fast_hot. The
-thermal step of the limiter when the LO starts sets it, then the quad's and the followers'
-(`doc/failures.md`, with three recorded attempts), and at fast_hot it keeps each side's IM3 at
--35 dBm 0.25 to 0.6 dB off its rotated value. The model's own linear pair at fast_hot is still
-rejected (slopes 2.70), and so the agreement row has no figure there. Linear OIP3 at slow_cold
-is +4.26 dBm, under the +6 dBm stretch row. Every first iteration of the operating point still
-ends in gmin stepping (review finding DC-7, `doc/design_review.rst`).
+Linear OIP3 at slow_cold is +4.31 dBm, short of the +5 dBm that the tracking skew aimed for and of
+the +6 dBm stretch row (section Triplet point, three attempts in `doc/failures.md`). The model's
+own linear pair is rejected at tt and fast_hot (slopes 3.30 and 3.49), where the transistors'
+pair lies at 3.22 and 3.15: the model is fitted to DC sweeps that carry static self-heating
+(review finding DC-2), so the agreement row has a figure at slow_cold alone (0.96 dB). The
+simulator floor of the upconvert bench (own row, -128 dBm) is -112.4 dBm at fast_hot, set by
+the thermal step of the limiter when the LO starts, then the quad's and the followers'
+(`doc/failures.md`, with three recorded attempts). Every first iteration of the operating point
+still ends in gmin stepping (review finding DC-7, `doc/design_review.rst`). Each of these
+stands in `signoff/pending`.
 
 ### Crossings
 
@@ -340,34 +344,42 @@ means that everything that failed is on the pending list, which `make test` prin
 | `gadmix_measure/` | the measurement code the benches' post commands run (spectra, OIP3, settling, start-up, VCE, levels), and the model's command (block runs, fits, model runs) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plot script, the design review table, the notes on design failures, the operating points and the cell pictures |
+| `doc/` | the datasheet and its plot script, the design review table, the notes on design failures, the operating points, the floorplan sketch of the core and the cell pictures |
 
 ## Run times
 
-Wall time of one run at tt inside the `.ci/run` of commit 0a604de, with up to eight runs
+Wall time of one run at tt inside the `.ci/run` of commit b3d9ddd, with up to eight runs
 sharing eight cores and one ngspice thread each (KLU solver), taken from the run folders' file
 times:
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each) | 479 s, 467 s |
-| model (block runs, model two-tone and the transistors' linear two-tone) | 327 s |
-| upconvert (two 12 ns runs) | 489 s |
-| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 60 s |
-| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 28 s |
-| supply (5 ps step) | 25 s |
-| model_figures (block runs, model two-tone and both compression sweeps) | 33 s |
-| gm_sweep, startup, tail_off | 12 s, 3 s, 1 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each) | 622 s, 604 s |
+| model (block runs, model two-tone and the transistors' linear two-tone) | 742 s |
+| upconvert (two 12 ns runs) | 618 s |
+| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 126 s |
+| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 52 s |
+| supply (5 ps step) | 56 s |
+| model_figures (block runs, model two-tone and both compression sweeps) | 52 s |
+| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 43 s, 26 s, 9 s, 4 s |
 
 The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
 60 leakage samples, the model benches and both planted circuit faults, and the three drawn
-cells with the planted layout fault) took 20 min 36 s of wall time and 113.8 min of CPU time
-(user 112.8 min, sys 0.9 min) on this 8-core machine, with an empty HOME; the gadmix
-specification rows took 1086 s of it and the two circuit faults 80 s. On a 2-core
-machine the CPU time comes to about 57 minutes of wall time. The range-step, leakage and
-supply runs were shortened from 10 ps, 1 ps and 1 ps steps at reltol 1e-4: each bench's comment
-gives the comparison runs behind its step. That took
-the CI from 173.9 to 113.8 CPU minutes with every row and sample kept. `make model-sweeps` was
-not run on the new limiter; on commit 55e7af5 it took 1 min 45 s of wall time. `make` in a fresh
-clone of commit 1dc7660 with an empty HOME drew the three cells, ran both typical two-tone benches
-side by side and printed their table in 5 min 5 s of wall time.
+cells with the planted layout fault) took 36 min 17 s of wall time and 205.3 min of CPU time
+(user 204.3 min, sys 1.0 min) on this 8-core machine, with an empty HOME; the gadmix
+specification rows took 1783 s of it and the two circuit faults 302 s. That is over the
+150 CPU minutes that the CI aims for, and a 2-core machine would need about 103 minutes of
+its 120. The triplet is a small part of it: two leakage samples at tt, run side by side on
+this machine with `signoff sim ... lo_leakage --samples 2`, took 115.2 CPU seconds with the
+present triplet and 102.6 with the earlier one (commit 0be63fa), 12 % more. The same CI of
+commit 0a604de measured 113.8 CPU minutes on the machine of that session, so most of the
+difference is this machine's speed. The first tracked triplet (132:12 over 72 ohm, commit
+a94f27f) took 308 CPU minutes here, which is why the landed one has fewer outer units. The
+run times stand in `signoff/pending` as `ci_time`.
+
+The range-step, leakage and supply runs were shortened earlier from 10 ps, 1 ps and 1 ps steps
+at reltol 1e-4: each bench's comment gives the comparison runs behind its step.
+`make model-sweeps` was not run on the new limiter or the tracked triplet; on commit 55e7af5
+it took 1 min 45 s of wall time. `make` in a fresh clone of commit 1dc7660 with an empty HOME
+drew the three cells, ran both typical two-tone benches side by side and printed their table in
+5 min 5 s of wall time.

@@ -57,14 +57,15 @@ Every figure below names the run that made it. Three corners are signed off: tt 
 27 C), slow_cold (ss with worst-case passives and HBTs, 3.0 V, -40 C) and fast_hot (ff with
 best-case passives and HBTs, 3.6 V, 85 C).
 
-- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit 0a604de. Its mixer netlist
+- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit b3d9ddd. Its mixer netlist
   holds the quad, the triplet and the tails as extracted from their drawn layout (capacitance
   only) and the other five cells as schematics. signoff's own table marks these figures "met on
   the schematic"; each run folder's `cells.spice` holds the three drawn cells as extracted by
   Magic.
 - Schematic: `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower upconvert
-  --corner tt,slow_cold,fast_hot --schematic` on the cells of commit 1235e78 (the same cells as
-  the sign-off run), every cell from its schematic with estimated wire loads.
+  --corner tt,slow_cold,fast_hot --schematic` on the cells of commit 1235e78, every cell from
+  its schematic with estimated wire loads. Those cells hold the earlier triplet (140:5 outer
+  pairs, no outer rppd), and the schematic rows were not run again on the present one.
 - Model: the behavioural model with its parameters from block runs at the same corner, from the
   `model` and `model_figures` benches of the sign-off run. The model sweeps and the curves below
   come from `make model-sweeps` at commit 55e7af5, before the limiter change, and were not run
@@ -79,28 +80,28 @@ parentheses.
 
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.93 dBm | +4.26 dBm | +10.21 dBm |
+| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.91 dBm | +4.31 dBm | +10.62 dBm |
 | | | sch | +7.70 dBm | +4.27 dBm | +10.07 dBm |
-| | | mod | +8.01 dBm | +3.28 dBm | rejected (2.68, 2.67) |
-| low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -4.03 dBm | -6.65 dBm | -2.05 dBm |
+| | | mod | rejected (3.30, 3.30) | +3.35 dBm | rejected (3.49, 3.48) |
+| low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -3.64 dBm | -6.23 dBm | -1.67 dBm |
 | | | sch | -3.69 dBm | -6.16 dBm | -2.05 dBm |
-| model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | 0.08 dB | 0.98 dB | no figure (model pair rejected) |
-| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 6.40 dB | 6.45 dB | 6.50 dB |
+| model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | no figure (model pair rejected) | 0.96 dB | no figure (model pair rejected) |
+| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 8.03 dB | 8.11 dB | 8.11 dB |
 | | | sch | 6.96 dB | 6.94 dB | 7.05 dB |
-| | | mod | 6.58 dB | 6.22 dB | not printed |
-| conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 4.82 dB | 4.77 dB | 4.88 dB |
+| | | mod | not printed | 7.82 dB | not printed |
+| conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 3.99 dB | 4.02 dB | 3.98 dB |
 | | | sch | 5.14 dB | 5.32 dB | 5.03 dB |
-| conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.93 dB | 4.93 dB | 4.97 dB |
+| conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.06 dB | 4.13 dB | 4.04 dB |
 | | | sch | 5.18 dB | 5.38 dB | 5.06 dB |
 | VCE of every npn13G2, linear two-tone | 0.3 to 1.5 V | ext | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V |
 | | | sch | 0.39 to 1.27 V | 0.41 to 1.29 V | 0.36 to 1.26 V |
-| VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.46 to 1.27 V | 0.48 to 1.30 V | 0.44 to 1.43 V |
+| VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V |
 | | | sch | 0.40 to 1.27 V | 0.43 to 1.31 V | 0.38 to 1.45 V |
-| LO leakage, no IF, worst of 20 mismatch samples, linear | <= -32 dBm | ext | -36.1 dBm | -38.5 dBm | -34.1 dBm |
-| LO leakage, no IF, worst of 20 mismatch samples, low-power | <= -32 dBm | ext | -38.7 dBm | -41.0 dBm | -36.8 dBm |
+| LO leakage, no IF, worst of 20 mismatch samples, linear | <= -32 dBm | ext | -40.3 dBm | -42.3 dBm | -38.7 dBm |
+| LO leakage, no IF, worst of 20 mismatch samples, low-power | <= -32 dBm | ext | -41.4 dBm | -43.4 dBm | -39.7 dBm |
 | supply current at 3.3 V, linear | <= 36 mA | ext | 33.0 mA | | |
 | supply current at 3.3 V, low-power | <= 22 mA | ext | 18.8 mA | | |
-| gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.5 ns | 4.9 ns |
+| gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.3 ns | 4.9 ns |
 | bias start-up after 10 ns and 100 us supply ramps | <= 10 us | ext | 0.48 us | 0.48 us | 0.48 us |
 
 The specification asks for LO leakage, supply current, range settling and VCE on the schematic.
@@ -110,27 +111,28 @@ The project's own rows, from the same runs:
 
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| triplet transconductance at zero input | >= 90 mS | ext | 124 mS | 113 mS | 139 mS |
-| LO swing at the quad bases, peak differential, smaller range | >= 0.25 V | ext | 0.346 V | 0.341 V | 0.350 V |
+| triplet transconductance at zero input | >= 90 mS | ext | 149 mS | 134 mS | 166 mS |
+| LO swing at the quad bases, peak differential, smaller range | >= 0.25 V | ext | 0.347 V | 0.341 V | 0.351 V |
 | outer tail current in the low-power range | <= 1 % | ext | 0.014 % | 0.013 % | 0.014 % |
-| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -117.2 dBm | -115.5 dBm | -114.6 dBm |
-| model linear OIP3 | >= +3 dBm | mod | +8.01 dBm | +3.28 dBm | rejected (2.68, 2.67) |
-| model output P1dB, linear | >= -7.6 dBm | mod | -2.5 dBm | -6.3 dBm | +0.2 dBm |
-| model output P1dB, low-power | >= -21.6 dBm | mod | -15.4 dBm | -18.1 dBm | -13.2 dBm |
+| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -114.1 dBm | -116.6 dBm | -112.4 dBm |
+| model linear OIP3 | >= +3 dBm | mod | rejected (3.30, 3.30) | +3.35 dBm | rejected (3.49, 3.48) |
+| model output P1dB, linear | >= -7.6 dBm | mod | -3.9 dBm | -7.1 dBm | -1.3 dBm |
+| model output P1dB, low-power | >= -21.6 dBm | mod | -15.0 dBm | -17.7 dBm | -12.9 dBm |
 
 The P1dB rows hold each range no lower than a pure cubic with the specified OIP3 would
 compress (10.6 dB under its OIP3).
 
 Stretch row: linear OIP3 of at least +6 dBm, extracted, at every corner. It is met at tt
-(+7.93 dBm extracted) and fast_hot (+10.21 dBm) and missed at slow_cold (+4.26 dBm). It gates
+(+7.91 dBm extracted) and fast_hot (+10.62 dBm) and missed at slow_cold (+4.31 dBm). It gates
 nothing.
 
 ## What stays open
 
-- The model's agreement at fast_hot. The transistors' pair is accepted there, but the model's
-  own pair is rejected (slopes 2.68 and 2.67), because the model is fitted to DC sweeps that
-  carry static self-heating and its electrical curve then sits near a cubic null.
-- The simulator floor (own row) at -114.6 to -117.2 dBm against -128 dBm, set by the thermal
+- The model's agreement at tt and fast_hot. The transistors' pair is accepted there, but the
+  model's own pair is rejected (slopes 3.30 and 3.49), because the model is fitted to DC sweeps
+  that carry static self-heating and its electrical curve then sits nearer a cubic null than the
+  transistors' does.
+- The simulator floor (own row) at -112.4 to -116.6 dBm against -128 dBm, set by the thermal
   step of the limiter, the quad and the followers when the LO starts (`doc/failures.md`). At
   fast_hot it keeps the plain IM3 at -35 dBm within 0.6 dB of the delay-rotated value, not
   within 0.5 dB; the signed OIP3 lies within 0.2 dB of the rotated one at every corner
@@ -142,7 +144,8 @@ Each of these stands in `signoff/pending` with its best figure and its recorded 
 ## Curves
 
 The curves come from the sign-off run of commit 55e7af5 and its model sweeps, before the
-limiter's tail stopped following VCC, and were not drawn again for this limiter.
+limiter's tail stopped following VCC and before the triplet's skew came from rppd, and were not
+drawn again since.
 
 ![Triplet transconductance](gm_curve.png)
 
@@ -207,26 +210,27 @@ The model then runs the two-tone benches' own deck body (`benches/twotone.inc`, 
 load and levels) and the same measurement code. Its pair-state nodes need reltol 1e-7, where the
 transistor benches run at 1e-5.
 
-Parameters that the sign-off run's `model` bench found (`model` bench log at each corner, commit
-0a604de):
+Parameters that the sign-off run's block runs found (`model_figures` bench log at each corner,
+`.ci/run` of commit b3d9ddd; the `model` bench makes the same block runs):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| centre tail | 6.24 mA | 4.42 mA | 8.28 mA |
+| centre tail | 6.24 mA | 4.43 mA | 8.28 mA |
 | outer tails A, B | 6.96, 6.96 mA | 4.94, 4.94 mA | 9.23, 9.23 mA |
-| V_T (fitted) | 26.2 mV | 20.2 mV | 31.8 mV |
-| outer pair offsets | -108.9, +108.9 mV | +88.7, -88.7 mV | +123.8, -123.8 mV |
-| centre pair offset | -0.01 mV | 0.00 mV | -0.01 mV |
-| R_E centre, outer | 2.48, 3.18 ohm | 2.91, 4.52 ohm | 2.07, 2.01 ohm |
+| V_T (fitted) | 26.6 mV | 20.4 mV | 32.1 mV |
+| outer pair offsets | +88.8, -88.8 mV | +71.2, -71.2 mV | +103.0, -103.0 mV |
+| centre pair offset | 0.00 mV | 0.00 mV | 0.00 mV |
+| R_E centre, outer | 3.94, 4.33 ohm | 4.52, 5.42 ohm | 3.41, 3.41 ohm |
 | alpha | 1.000 | 1.000 | 1.001 |
-| R_IF, C_IF | 100.2 ohm, 586 fF | 108.7 ohm, 627 fF | 92.1 ohm, 552 fF |
+| R_IF, C_IF | 100.1 ohm, 460 fF | 108.5 ohm, 494 fF | 92.0 ohm, 431 fF |
 | R_LO, g_LO | 100.5 ohm, 0.78 | 109.1 ohm, 0.73 | 92.0 ohm, 0.84 |
-| R_L, f_L | 78.1 ohm, 17.0 GHz | 84.9 ohm, 14.9 GHz | 71.4 ohm, 19.6 GHz |
-| fit residual, rms of the swing | 0.05 % | 0.04 % | 0.04 % |
+| R_L, f_L | 78.1 ohm, 17.0 GHz | 84.9 ohm, 14.9 GHz | 71.4 ohm, 19.5 GHz |
+| fit residual, rms of the swing | 0.02 % | 0.02 % | 0.02 % |
 
-The fitted V_T lies 1.2 % above kT/q at tt, 0.5 % at slow_cold and 3 % at fast_hot. The sign of
-the outer offsets only says which outer pair the fit called A. The model reads the low-power
-OIP3 about 1.2 dB under the transistors at every corner, 0.8 to 0.9 dB of it gain. Its load and
+The fitted V_T lies 2.9 % above kT/q at tt, 1.6 % at slow_cold and 4.1 % at fast_hot. The sign
+of the outer offsets only says which outer pair the fit called A. With the earlier triplet the
+model read the low-power OIP3 about 1.2 dB under the transistors at every corner, 0.8 to 0.9 dB
+of it gain (`make model-sweeps` at commit 55e7af5, not run again). Its load and
 LO come from runs at the linear range's quad current, which is more than twice the low-power
 range's; a load fit for each range was not tried.
 
@@ -235,9 +239,9 @@ prints the difference of the two OIP3 figures. The `model_figures` bench makes o
 runs and the model (linear OIP3 and both ranges' P1dB), and it is the bench that the planted
 model fault, `tests/faults/outer_reference_ratio.patch`, must fail: one half of the bias cell's
 outer reference mirror at 10 units in place of 20, which leaves both outer tails at three
-quarters of their current. Under it the model's linear output P1dB falls to -8.7 dBm at slow_cold
-against the row's -7.6 dBm (faults check of the sign-off run), and to -5.0 and -2.2 dBm at tt
-and fast_hot.
+quarters of their current. Under it the model's linear output P1dB falls to -8.2 dBm at slow_cold
+against the row's -7.6 dBm (`signoff sim signoff/gadmix.toml model_figures --corner slow_cold`
+on a patched copy of commit b3d9ddd; the faults check of the sign-off run catches it too).
 
 ### Sweeps
 
