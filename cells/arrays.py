@@ -14,7 +14,7 @@ AREA_RATIO = 11
 # emitter at 27 C. The rppd carry most of every pair's degeneration and follow the tails' rppd
 # over corners, where the units' own part would not, so each pair's R_E I / V_T holds within
 # 12 % of tt. Found on isothermal sweeps and two-tone runs of the mixer at the three corners,
-# with the IM3 slope at 3.1 to 3.2 everywhere.
+# with the IM3 slope at 3.15 to 3.23 everywhere.
 CENTRE_EMITTER_RESISTOR = "w=6u l=3.43u"
 OUTER_EMITTER_RESISTOR = "w=6u l=0.5u"
 
@@ -81,7 +81,7 @@ def triplet():
         f"* Outer pairs of {big}:{OUTER_SMALL_UNITS} units (area ratio {AREA_RATIO}), wired so that pair A",
         "* is offset by +VT ln A and pair B by -VT ln A. Every unit sits over its own rppd. On the",
         f"* small side ({OUTER_SMALL_UNITS} units) those carry the skew of the outer curves, which then tracks",
-        "* the tails, so the IM3 slope stays near 3.15 at every corner.",
+        "* the tails, so the IM3 slope stays near 3.2 at every corner.",
         "",
         "* outer pair A",
         *resistor_units("a1", big, "CP", "IFP", "EA", OUTER_EMITTER_RESISTOR),

@@ -218,13 +218,13 @@ CPU time), each with three runs at a time.
 The triplet's centre pair has 48 unit emitters a side, each over its own 160 ohm rppd. The
 area keeps the pair's offset, and so the LO leakage, low. The outer pairs are 88:8 units, and
 every outer unit sits over its own 33 ohm rppd. On the small side those resistors skew the outer
-curves, which holds the IM3 slope near 3.15 dB/dB instead of letting it swing around a cubic
+curves, which holds the IM3 slope near 3.2 dB/dB instead of letting it swing around a cubic
 null. An npn13G2's own emitter resistance (28.5 ohm at 27 C for one unit) moves by -26 % and
 +30 % between the hot and cold corners, while the tails are VT ln 8 over an rppd. With the rppd
 carrying most of every unit's degeneration, the skew is mostly a ratio of rppd, and each pair's
 R_E I / V_T holds within 12 % of its tt value (table below), so every corner sits at nearly the
-same point of the curve. The point was set on the two-tone benches with the slope at 3.1 to 3.2 at
-every corner. The triplet's gm then has one broad maximum, with no ripple, both on the
+same point of the curve. The point was set on the two-tone benches with the slope near 3.2 at every
+corner (3.15 to 3.23 extracted). The triplet's gm then has one broad maximum, with no ripple, both on the
 specified DC sweep and on the isothermal one that `gm_sweep` runs beside it.
 
 The tails are rows of unit cells, each an npn13G2 over its own rppd, mirrored from identical
