@@ -714,9 +714,9 @@ def triplet(drawing):
     outer_left, outer_right = columns[-1][0][0] - STRAP_GAP, columns[-1][1][1] + STRAP_GAP
     input_straps = {"IFP": (outer_left - STRAP_WIDTH, outer_left), "IFN": (outer_right, outer_right + STRAP_WIDTH)}
 
-    # Return tracks at the netlist's counts today (16 units a row, fast_hot tails):
-    #   EC: 1.38 mA a row, 111 um between straps, 2.6 um at 88 mohm/sq: 0.761 mV against 7.63 mV
-    #   EA, EB: 0.954 mA a row, 111 um, 5.8 um: 0.235 mV against 2.37 mV
+    # Return tracks at the netlist's counts today (24 units a row, fast_hot tails):
+    #   EC: 2.08 mA a row, 158 um between straps, 2.5 um at 88 mohm/sq: 1.61 mV against 16.3 mV
+    #   EA, EB: 2.32 mA a row, 158 um, 7.6 um: 0.594 mV against 5.99 mV
     counts = {net: sum(unit.row_net == net for unit in pool) for net in returns}
 
     def sizing(row, feet):
@@ -787,8 +787,8 @@ def tails(drawing):
     ends = ((columns[0][0][0] + columns[0][0][1]) / 2000, (columns[0][1][0] + columns[0][1][1]) / 2000)
 
     # Ground tracks at the netlist's counts today (0.8 um, the narrowest, is enough):
-    #   centre row: 17 cells, 9.04 mA, 116 um, 0.8 um at 88 mohm/sq: 16.7 mV against 335 mV
-    #   outer rows: 15 cells, 10.2 mA, 116 um, 0.8 um: 20.4 mV against 332 mV
+    #   centre row: 17 cells, 9.04 mA, 116 um, 0.8 um at 88 mohm/sq: 16.7 mV against 350 mV
+    #   outer rows: 15 cells, 10.2 mA, 116 um, 0.8 um: 20.4 mV against 352 mV
     def sizing(row, feet):
         amps = TAIL_CELL_AMPS[next(unit.collector for unit in row if unit and not unit.dummy)]
         return TrackFigure("GND", feet, amps, ends, row_resistor(row))
