@@ -11,10 +11,13 @@ rrange range_drive range 1k
 
 .control
 set filetype=binary
-tran 0.5p 12n 0 0.5p
+* A 1 ps step limit gave OIP3, gain and IM3 slopes within 0.01 dB, and the upconvert floor within
+* 0.5 dB, of a 0.5 ps limit at the three corners, for 0.6 of the CPU time. At 2 ps the rejected
+* steps took back most of the saving.
+tran 1p 12n 0 1p
 write twotone_lo.raw
 alterparam pin_dbm = $pin_high
 reset
-tran 0.5p 12n 0 0.5p
+tran 1p 12n 0 1p
 write twotone_hi.raw
 .endc

@@ -14,10 +14,11 @@ rrange range_drive range 1k
 * 13.9 and 14.2 GHz bins hold only the simulator's own error.
 .control
 set filetype=binary
-tran 0.5p 12n 0 0.5p
+* the two-tone benches' step limit (benches/twotone.inc)
+tran 1p 12n 0 1p
 write upconvert_linear.raw
 alterparam range_v = 0
 reset
-tran 0.5p 12n 0 0.5p
+tran 1p 12n 0 1p
 write upconvert_lowpower.raw
 .endc

@@ -23,19 +23,19 @@ xcw_cp CP GND cparasitic c=1.6f
 xcw_cn CN GND cparasitic c=1.3f
 xcw_outp OUTP GND cparasitic c=1.1f
 xcw_outn OUTN GND cparasitic c=1.4f
-xcw_ifp IFP GND cparasitic c=13.9f
+xcw_ifp IFP GND cparasitic c=15.6f
 xcw_ifn IFN GND cparasitic c=0.8f
 xcw_ec EC GND cparasitic c=1.3f
-xcw_ea EA GND cparasitic c=8.7f
+xcw_ea EA GND cparasitic c=8.6f
 xcw_eb EB GND cparasitic c=8.9f
-xcw_rc RC GND cparasitic c=5.1f
-xcw_ro RO GND cparasitic c=4.6f
+xcw_rc RC GND cparasitic c=5.2f
+xcw_ro RO GND cparasitic c=5.0f
 xcw_rob ROB GND cparasitic c=1.6f
-xcw_vbn VBN GND cparasitic c=4.0f
-xcw_ioa IOA GND cparasitic c=4.0f
-xcw_iob IOB GND cparasitic c=4.0f
-xcw_ifb IFB GND cparasitic c=33.7f
-xcw_lob LOB GND cparasitic c=33.1f
-xcw_vls VLS GND cparasitic c=20.1f
+xcw_vbn VBN GND cparasitic c=3.5f
+xcw_ioa IOA GND cparasitic c=3.5f
+xcw_iob IOB GND cparasitic c=3.5f
+xcw_ifb IFB GND cparasitic c=32.8f
+xcw_lob LOB GND cparasitic c=32.9f
+xcw_vls VLS GND cparasitic c=20.3f
 
 .ends gadmix

@@ -313,14 +313,15 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - The outer pairs' skew is the small units' own emitter resistance, which does not track
        the bias.
      - serious
-     - Every outer unit sits over its own 33 ohm rppd and every centre unit over 160 ohm, so the
-       rppd carry most of each pair's degeneration. Outer pairs of 88:8 (A = 11). Each pair's
+     - Every outer unit has 33 ohm of rppd and every centre unit 160 ohm (two neighbouring units
+       of one side share one resistor of half the value), so the rppd carry most of each pair's
+       degeneration. Outer pairs of 88:8 (A = 11). Each pair's
        fitted R_E I / V_T stays within 12 % of tt, and the IM3 slopes lie at 3.15 to 3.23 at
        every corner, where they spread from 2.86 to 3.15 before. Linear OIP3 at slow_cold is
        +4.31 dBm (extracted), short of the +5 dBm aim: with the skew tracking, slow_cold sits
        about 3.6 dB under tt because the PTAT tails are 29 % lower there. Three attempts are
        recorded in ``doc/failures.md``; the one that met +5 dBm in the schematic (A = 28,
-       224:8) needs a triplet that would take the CI past 180 CPU minutes.
+       224:8) took 1.6 times the CPU time of every mixer run.
      - ``triplet_skew`` rows (``skew_centre``, ``skew_outer_a``, ``skew_outer_b``) and
        ``twotone_linear`` at every corner
    * - DC-4

@@ -30,6 +30,9 @@ E_STRIP = (-350, -785, 350, 770)
 
 # unit grid: neighbouring units share one substrate ring
 PITCH_X = 5800
+# Two triplet units share one 12 um rppd, which must fit under them. Their rings then stand
+# 0.4 um apart, and Metal1 bridges join them.
+TRIPLET_PITCH_X = 6700
 PLAIN_PITCH_Y = 6210
 
 # unit wiring, in the unit's nm
@@ -90,6 +93,7 @@ class Drawing:
         self.cells = {}
         self.labels = []
         self.notes = []
+        self.pitch = PITCH_X
 
     def add(self, layer, shape):
         self.regions.setdefault(layer, db.Region()).insert(shape)
@@ -217,7 +221,7 @@ def take(pool, test, count, what):
 
 # placement
 
-def orbits(rows, columns):
+def orbits(rows, columns, slot_pitch=PITCH_X):
     """Slots in pairs that a half turn about the centre swaps, nearest the centre first."""
     seen, pairs = set(), []
     centre_r, centre_c = (rows - 1) / 2, (columns - 1) / 2
@@ -228,17 +232,17 @@ def orbits(rows, columns):
             mirror = (rows - 1 - r, columns - 1 - c)
             seen.update({(r, c), mirror})
             pairs.append(sorted({(r, c), mirror}))
-    pairs.sort(key=lambda pair: ((pair[0][0] - centre_r) ** 2 + ((pair[0][1] - centre_c) * PITCH_X / 6500) ** 2,
+    pairs.sort(key=lambda pair: ((pair[0][0] - centre_r) ** 2 + ((pair[0][1] - centre_c) * slot_pitch / 6500) ** 2,
                                  pair[0]))
     return pairs
 
 
-def centroid_fill(rows, columns, groups):
+def centroid_fill(rows, columns, groups, slot_pitch=PITCH_X):
     """Groups of units laid in orbits about the centre, the first group innermost. Neighbouring
     groups of equal size share orbits by a parity that the half turn keeps (a checkerboard
     where it can), which interleaves them."""
     grid = [[None] * columns for _ in range(rows)]
-    free = orbits(rows, columns)
+    free = orbits(rows, columns, slot_pitch)
     if (rows + columns) % 2 == 0:
         parity = lambda r, c: (r + c) % 2
     elif columns % 2:
@@ -294,10 +298,10 @@ class TrackFigure:
     """A row's hand figure: its current, its length between the straps, the track width, the
     drop along it and the unit's own degeneration drop."""
 
-    def __init__(self, net, feet, amps, ends, size):
+    def __init__(self, net, feet, amps, ends, size, sharing=1):
         self.net, self.units, self.amps = net, len(feet), amps
         self.length = ends[1] - ends[0]
-        self.degeneration = amps * (rppd_ohms(*size) + UNIT_EMITTER_OHMS)
+        self.degeneration = amps * (sharing * rppd_ohms(*size) + UNIT_EMITTER_OHMS)
         at_one_um = row_drop(feet, amps, ends, 1.0)
         steps = math.floor(at_one_um / (DROP_SHARE * self.degeneration) * 10) + 1
         self.width = max(2 * ROW_TRACK_HALF / 1000, steps / 10)
@@ -351,8 +355,9 @@ def draw_block(drawing, grid, x0, y_top, sizing=None):
     the TrackFigure of a row of resistors from the x of its rppd feet (um); every row of the block
     then takes the widest track. Returns its Block."""
     block = Block(grid)
-    block.column_x = [x0 + c * PITCH_X for c in range(block.columns)]
-    block.left, block.right = block.column_x[0] - PITCH_X // 2, block.column_x[-1] + PITCH_X // 2
+    pitch = drawing.pitch
+    block.column_x = [x0 + c * pitch for c in range(block.columns)]
+    block.left, block.right = block.column_x[0] - pitch // 2, block.column_x[-1] + pitch // 2
     block.top = y_top
     y = y_top - RING[3]
     line_nets = []
@@ -367,7 +372,7 @@ def draw_block(drawing, grid, x0, y_top, sizing=None):
     for row in grid:
         resistor = row_resistor(row)
         if sizing and resistor:
-            far_x = resistor_shape(resistor)["far"][0]
+            far_x = resistor_shape(resistor, row_sharing(row) * pitch)["far"][0]
             feet = [(x + far_x) / 1000 for x, unit in zip(block.column_x, row) if unit and unit.resistor]
             figure = sizing(row, feet)
             if not block.figure or figure.width > block.figure.width:
@@ -403,7 +408,7 @@ def draw_block(drawing, grid, x0, y_top, sizing=None):
             block.bottom = track[0]
             next_y = y - PLAIN_PITCH_Y
         else:
-            track, floor = draw_resistor_row(drawing, row, block.column_x, y, resistor, track_width)
+            track, floor = draw_resistor_row(drawing, row, block.column_x, y, resistor, track_width, pitch)
             block.bottom = min(floor - RESISTOR_GAP, track[0])
             # the next row's collector pads must clear the track on metal 3
             next_y = min(floor - RESISTOR_GAP - RING[3], track[0] - TRACK_GAP - C_VIA_Y - 300)
@@ -428,6 +433,9 @@ def draw_unit(drawing, unit, x, y, line_nets, bases):
     outer = box(x + RING[0], y + RING[1], x + RING[2], y + RING[3])
     inner = outer.enlarged(-RING_WIDTH, -RING_WIDTH)
     drawing.add(METAL[1], db.Region(outer) - db.Region(inner))
+    if drawing.pitch > outer.width():
+        for ring_y in (outer.bottom, outer.top - RING_WIDTH):
+            drawing.add(METAL[1], box(x - drawing.pitch // 2, ring_y, x + drawing.pitch // 2, ring_y + RING_WIDTH))
     for ring_y in (outer.bottom + RING_WIDTH // 2, outer.top - RING_WIDTH // 2):
         count = (inner.width() - 400) // 360
         start = x - (count * 360 - 200) // 2
@@ -460,12 +468,13 @@ def draw_unit(drawing, unit, x, y, line_nets, bases):
     drawing.vias(2, x + E_PAD[0], y + E_PAD[1], x + E_PAD[2], y + E_PAD[3], margin=200)
 
 
-def resistor_shape(size):
+def resistor_shape(size, span):
     """Where a unit's rppd sits, in nm from the unit's x and from the top of its resistor section:
     the near head (to the emitter), the far head (to the row track), the section's bottom and the
-    half height of the head stacks. Wide resistors lie across so that they fit the unit pitch."""
+    half height of the head stacks. Resistors wider than the span of the units that share them
+    lie across."""
     width, length = (round(value * 1000) for value in size)
-    if width + 800 > PITCH_X - 600:
+    if width + 800 > span - 600:
         origin = -200
         return {"across": True, "origin": origin, "near": (0, origin - 470), "far": (length + 560, origin - width + 470),
                 "bottom": origin - width - 200, "stack_half": 400}
@@ -474,14 +483,27 @@ def resistor_shape(size):
             "bottom": origin - 610, "stack_half": 300}
 
 
-def draw_resistor_row(drawing, row, column_x, y, size, track_width):
-    """Each unit's rppd below it: the emitter reaches the near head on metal 3, the far head sits
-    under the row track. A wide track grows up over the resistor bodies as far as the near heads
-    allow, then down. Returns the track's y range and the lowest point of the section under a
-    narrow track."""
+def row_sharing(row):
+    """Units on each rppd of a row: 2 where neighbours share an emitter node, else 1."""
+    counts = {}
+    for unit in row:
+        if unit and unit.resistor:
+            counts[unit.emitter] = counts.get(unit.emitter, 0) + 1
+    sharing = set(counts.values())
+    if len(sharing) > 1:
+        sys.exit(f"draw: a row mixes shared and own resistors {sorted(sharing)}")
+    return sharing.pop() if sharing else 1
+
+
+def draw_resistor_row(drawing, row, column_x, y, size, track_width, pitch):
+    """Each rppd below its unit, or centred below the two neighbours that share it: every emitter
+    reaches the near head on metal 3, and the far head sits under the row track. A wide track
+    grows up over the resistor bodies as far as the near heads allow, then down. Returns the
+    track's y range and the lowest point of the section under a narrow track."""
     width = round(size[0] * 1000)
     name = kit_rppd(drawing, *size)
-    shape = resistor_shape(size)
+    sharing = row_sharing(row)
+    shape = resistor_shape(size, sharing * pitch)
     section_top = y + RING[1] - RESISTOR_GAP
     origin_y = section_top + shape["origin"]
     near = (shape["near"][0], section_top + shape["near"][1])
@@ -491,14 +513,12 @@ def draw_resistor_row(drawing, row, column_x, y, size, track_width):
     top = max(far[1] + ROW_TRACK_HALF, min(near[1] - half - TRACK_GAP, low + track_width))
     track = (top - track_width, top)
 
+    placed = {}
     for x, unit in zip(column_x, row):
         if unit is None:
             continue
         if unit.resistor:
-            if shape["across"]:
-                drawing.place(name, x + 280, origin_y, rotation=3)
-            else:
-                drawing.place(name, x - width // 2, origin_y)
+            placed.setdefault(unit.emitter, []).append(x)
             drawing.stack(1, 3, x + near[0], near[1], upright=shape["across"])
             drawing.stack(1, 3, x + far[0], far[1], upright=shape["across"])
             drawing.add(METAL[3], box(x - 300, y, x + 300, near[1]))
@@ -507,6 +527,17 @@ def draw_resistor_row(drawing, row, column_x, y, size, track_width):
         else:
             # a dummy's emitter goes straight to the row track
             drawing.add(METAL[3], box(x - 300, y, x + 300, far[1]))
+    for xs in placed.values():
+        if len(xs) != sharing or max(xs) - min(xs) != (sharing - 1) * pitch:
+            sys.exit(f"draw: units sharing an rppd must sit side by side, found x {xs}")
+        x = (min(xs) + max(xs)) // 2
+        if shape["across"]:
+            drawing.place(name, x + 280, origin_y, rotation=3)
+        else:
+            drawing.place(name, x - width // 2, origin_y)
+        if sharing > 1:
+            # both emitters on one bar over the near head
+            drawing.add(METAL[3], box(min(xs) - 300, near[1] - 300, max(xs) + 300, near[1] + 300))
     return track, min(section_top + shape["bottom"], low)
 
 
@@ -675,6 +706,7 @@ def quad(drawing):
 
 
 def triplet(drawing):
+    drawing.pitch = TRIPLET_PITCH_X
     units = read_units("triplet")
     dummies = [unit for unit in units if unit.dummy]
     pool = [unit for unit in units if not unit.dummy]
@@ -685,20 +717,28 @@ def triplet(drawing):
         rows = len(row_dummies) // 2
         if not rows or not members:
             sys.exit(f"draw: triplet: no rows or no units on {emitter}")
-        columns = math.ceil(len(members) / rows)
-        by_collector = {}
+        # the two units over one rppd are placed together, so the array is filled by pairs
+        by_node = {}
         for unit in members:
-            by_collector.setdefault(unit.collector, []).append(unit)
+            by_node.setdefault(unit.emitter, []).append(unit)
+        if any(len(pair) != 2 for pair in by_node.values()):
+            sys.exit(f"draw: triplet: the units on {emitter} do not share their rppd in twos")
+        columns = math.ceil(len(by_node) / rows)
+        by_collector = {}
+        for pair in by_node.values():
+            by_collector.setdefault(pair[0].collector, []).append(pair)
         if emitter == "EC":
             # a checkerboard needs rows and columns of the same parity
             columns += (rows + columns) % 2
-            grid = centroid_fill(rows, columns, [by_collector.get("CP", []), by_collector.get("CN", [])])
+            grid = centroid_fill(rows, columns, [by_collector.get("CP", []), by_collector.get("CN", [])],
+                                 2 * drawing.pitch)
         else:
-            # an odd count of small units needs a centre slot, so an odd number of columns
+            # an odd count of small pairs needs a centre slot, so an odd number of columns
             small, large = sorted(by_collector.values(), key=len)
             if len(small) % 2 and rows % 2 and columns % 2 == 0:
                 columns += 1
-            grid = centroid_fill(rows, columns, [small, large])
+            grid = centroid_fill(rows, columns, [small, large], 2 * drawing.pitch)
+        grid = [[unit for pair in row for unit in (pair or (None, None))] for row in grid]
         plans.append(with_dummies(grid, row_dummies))
 
     # Each block has its collector band above it, and the TopMetal1 risers take both collectors
@@ -707,7 +747,8 @@ def triplet(drawing):
     collectors = ["CP", "CN"]
     returns = ["EB", "EC", "EA"]
     widest = max(len(grid[0]) for grid in plans)
-    left, right = -PITCH_X // 2, (widest - 1) * PITCH_X + PITCH_X // 2
+    pitch = drawing.pitch
+    left, right = -pitch // 2, (widest - 1) * pitch + pitch // 2
     centre = (left + right) // 2
     columns = strap_columns(left, right, len(returns), RETURN_STRAP_WIDTH)
     ends = ((columns[0][0][0] + columns[0][0][1]) / 2000, (columns[0][1][0] + columns[0][1][1]) / 2000)
@@ -715,17 +756,17 @@ def triplet(drawing):
     input_straps = {"IFP": (outer_left - STRAP_WIDTH, outer_left), "IFN": (outer_right, outer_right + STRAP_WIDTH)}
 
     # Return tracks at the netlist's counts today (24 units a row, fast_hot tails):
-    #   EC: 2.08 mA a row, 158 um between straps, 2.5 um at 88 mohm/sq: 1.61 mV against 16.3 mV
-    #   EA, EB: 2.32 mA a row, 158 um, 7.6 um: 0.594 mV against 5.99 mV
+    #   EC: 2.08 mA a row, 181 um between straps, 2.9 um at 88 mohm/sq: 1.59 mV against 16.3 mV
+    #   EA, EB: 2.32 mA a row, 181 um, 8.7 um: 0.593 mV against 5.99 mV
     counts = {net: sum(unit.row_net == net for unit in pool) for net in returns}
 
     def sizing(row, feet):
         net = next(unit.row_net for unit in row if unit)
-        return TrackFigure(net, feet, TRIPLET_TAIL_AMPS[net] / counts[net], ends, row_resistor(row))
+        return TrackFigure(net, feet, TRIPLET_TAIL_AMPS[net] / counts[net], ends, row_resistor(row), row_sharing(row))
 
     blocks, y = [], 0
     for grid in plans:
-        x0 = (widest - len(grid[0])) * PITCH_X // 2
+        x0 = (widest - len(grid[0])) * pitch // 2
         blocks.append(draw_block(drawing, grid, x0, y - band_height(collectors, BUS_WIDTH), sizing))
         y = blocks[-1].bottom - BAND_GAP
     bands = [bus_band(drawing, block, collectors, True, BUS_WIDTH, {net: (block.left, block.right) for net in collectors})

@@ -27,7 +27,10 @@ con outn 0 50f
 rcp outp 0 1meg
 rcn outn 0 1meg
 
-.options reltol=1e-5
+.options reltol=1e-5 vntol=1e-9
+* The outputs sit at 0 V, so the default 1 uV vntol, not reltol, bounds Newton's error there. At a
+* 1 ps step that left the IM3 bins at the -35 dBm level 3 dB high; the mixer's benches converge
+* far inside it (a 1 nV vntol changes their iteration count by about 1 %).
 .control
 set num_threads=1
 set filetype=binary
@@ -38,13 +41,13 @@ let pin_high = -25
 let amp = sqrt(800e-3 * 10^(pin_low / 10))
 alter @vif1[sin] = [ 0 $&amp 1.00g ]
 alter @vif2[sin] = [ 0 $&amp 1.10g ]
-tran 0.5p 12n 0 0.5p
+tran 1p 12n 0 1p
 write twotone_lo.raw v(outp) v(outn)
 
 let amp = sqrt(800e-3 * 10^(pin_high / 10))
 alter @vif1[sin] = [ 0 $&amp 1.00g ]
 alter @vif2[sin] = [ 0 $&amp 1.10g ]
-tran 0.5p 12n 0 0.5p
+tran 1p 12n 0 1p
 write twotone_hi.raw v(outp) v(outn)
 .endc
 .end

@@ -215,9 +215,11 @@ CPU time), each with three runs at a time.
 
 ## How it works
 
-The triplet's centre pair has 48 unit emitters a side, each over its own 160 ohm rppd. The
-area keeps the pair's offset, and so the LO leakage, low. The outer pairs are 88:8 units, and
-every outer unit sits over its own 33 ohm rppd. On the small side those resistors skew the outer
+The triplet's centre pair has 48 unit emitters a side, 160 ohm of rppd a unit. The
+area keeps the pair's offset, and so the LO leakage, low. The outer pairs are 88:8 units with
+33 ohm of rppd a unit. Two neighbouring units of one side share one rppd of half that value
+(80 or 16.7 ohm, 12 um wide), which gives the same degeneration with half the resistors and
+emitter nodes to simulate. On the small side those resistors skew the outer
 curves, which holds the IM3 slope near 3.2 dB/dB instead of letting it swing around a cubic
 null. An npn13G2's own emitter resistance (28.5 ohm at 27 C for one unit) moves by -26 % and
 +30 % between the hot and cold corners, while the tails are VT ln 8 over an rppd. With the rppd
@@ -292,22 +294,23 @@ is caught by LVS.
 
 Each row of units returns its emitter current on a Metal3 track under its rppd feet. The track
 is strapped at both ends and sized so that the drop along it stays under a tenth of a unit's
-own degeneration drop (its rppd and its own 28.5 ohm at the fast_hot tail currents). The script
-prints each hand figure as it draws and keeps it beside the width. The triplet's worst rows are
-0.59 mV against 6.0 mV (outer rows, 2.3 mA on 7.6 um) and 1.6 mV against 16.3 mV (centre
-rows, 2.1 mA on 2.5 um); the tails' rows are 20 mV against 350 mV on 0.8 um. The triplet's
-extracted wiring puts 0.77 pF on each of CP and CN, as before the redraw.
+own degeneration drop (its share of the rppd and its own 28.5 ohm at the fast_hot tail
+currents). The script prints each hand figure as it draws and keeps it beside the width. The
+triplet's worst rows are 0.59 mV against 6.0 mV (outer rows, 2.3 mA on 8.7 um) and 1.6 mV
+against 16.3 mV (centre rows, 2.1 mA on 2.9 um); the tails' rows are 20 mV against 350 mV on
+0.8 um. The triplet's units sit at a 6.7 um pitch, so that a 12 um rppd fits under each two,
+and its extracted wiring puts 0.78 pF on CP and 0.79 pF on CN.
 
 No top level is drawn yet, so the nets between blocks carry wire-load estimates in
 `cells/gadmix.sp`, from a sketched floorplan of the core (`doc/floorplan.md`, `make
 floorplan`). The quad sits on the triplet's top edge, where CP and CN leave side by side, so
-those runs are 10 to 13 um; the longest runs are the bias lines to the LO buffer (34 fF on IFB
-and 33 fF on LOB).
+those runs are 10 to 13 um; the longest runs are the bias lines to the LO buffer (33 fF on IFB
+and on LOB).
 
 | cell | arrangement | dummies |
 |---|---|---|
 | quad (`doc/quad.png`) | 4 rows of 8, rows by emitter node, columns by collector node, every device and every pair centred on the array | 8 |
-| triplet (`doc/triplet.png`, 192.8 by 216.4 um) | three blocks stacked (outer pair A, centre pair, outer pair B), every unit over its own rppd, rows of 24 with their return tracks strapped at both ends; centre pair 4 rows in a checkerboard; each outer pair 4 rows with its 8 small units at the centroid; CP and CN leave side by side on the top edge | 24 |
+| triplet (`doc/triplet.png`, 216.2 by 215.0 um) | three blocks stacked (outer pair A, centre pair, outer pair B), every two neighbouring units of one side over one rppd, rows of 24 with their return tracks strapped at both ends; centre pair 4 rows in a checkerboard of unit pairs; each outer pair 4 rows with its 8 small units (4 pairs) at the centroid; CP and CN leave side by side on the top edge | 24 |
 | tails (`doc/tails.png`, 129.2 by 54.2 um) | centre row of 16 with the reference in the middle; outer 2 by 15 with both references in the middle and A and B interleaved; ground tracks strapped at both ends | 6 |
 
 ## Using it

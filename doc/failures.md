@@ -199,6 +199,17 @@ sets. `gmin=1e-10`, `rshunt=1e10` and `gmin=1e-8` each converged in all 120, `rs
 lost tt sample 13 in the low-power range. The sign-off options are now `klu rshunt=1e11
 gmin=1e-10`, the weakest of the three that held.
 
+## Operating points lost again after the triplet's resistors were shared
+With two triplet units on each rppd, the 60 leakage samples are drawn afresh, and 4 of them lost
+an operating point (6 of 120, at tt, slow_cold and fast_hot) under the options that had held
+every sample before. Each failed the same way: dynamic and true gmin stepping, source stepping
+and ngspice's transient start all gave up, with a NaN on a quad unit's thermal node. Operating
+points alone of all 120 (scratch decks from the failed sign-off run) showed that no value of
+gmin (1e-9 to 1e-12) or rshunt (1e10 to 1e12) held all of them, each losing three to eight,
+and that ngspice's transient start with finer steps did not help. Gmin stepping in factors of
+2 instead of 10 (`gminfactor=2`) held all 120, and so it did at gmin 1e-9 and 1e-11 and at
+rshunt 1e10.
+
 ## IM3 sides read from phase-rotated runs
 The upper IM3 of the first cut lay 5 dB under the lower at tt, and at fast_hot the linear pair
 was rejected. We separated each IM3 bin from the fundamentals' leakage by running every level
@@ -339,13 +350,42 @@ also carried 5,453 coupling capacitors in the extraction against 1,566. The land
 the curve with fewer units: 88:8 over 33 ohm (the kit's shortest rppd, 54 % of each unit's
 emitter resistance at 27 C). Its figures are in the README.
 
+## CI over its CPU aim with the tracked triplet
+`.ci/run` of commit b3d9ddd took 205 CPU minutes against an aim of 150. Nearly all of it was
+the mixer's transients, taken from the run folders' file times: 92 CPU minutes for the nine
+12 ns two-tone and upconvert runs, 34 for the `model` bench (its own copy of the transistors'
+linear two-tone), 52 for the 60 leakage samples. Two changes, each checked on its own:
+
+- The 12 ns runs take a 1 ps step limit instead of 0.5 ps. At 0.5 ps every step sat at the
+  limit. At 1 ps about one step in ten is cut back by the truncation-error control, and a run
+  takes 0.6 of the time. OIP3, gain and IM3 slopes moved by under 0.01 dB and the upconvert
+  floor by under 0.5 dB (lower) at the three corners in both ranges (`signoff sim` of both
+  two-tone benches and upconvert on a scratch copy of b3d9ddd). At 2 ps the first level took
+  0.9 of the 1 ps time, so the step stays at 1 ps.
+- Scratch runs of the linear two-tone on the extracted netlist at tt, cut down one way at a
+  time, showed where the time goes: with every rppd (the kit's Verilog-A resistor) replaced by
+  a plain resistor a run took 27 % less time, and with every extracted capacitor removed 20 %
+  less. The triplet held 288 of the core's 356 rppd and 4,080 of its 4,669 capacitors. Two
+  neighbouring units of one side now share an rppd of half the value, which leaves the
+  degeneration as it was and halves the triplet's resistors and emitter nodes. Its extraction
+  holds 144 rppd and 1,896 capacitors. The extracted netlist of b3d9ddd with its units merged
+  the same way by a scratch script ran 0.81 of the time and gave the same 12 ns figures
+  (+7.916 dBm, slopes 3.210 and 3.195, tt). The pitch grew from 5.8 to 6.7 um so that a 12 um
+  rppd fits under each two units, and the triplet is 216.2 by 215.0 um with 0.78 pF on CP.
+
+The behavioural check of the two-tone measurement failed at the 1 ps step: its outputs sit at
+0 V, where the 1 uV vntol, not reltol, bounds Newton's error, and its IM3 at -35 dBm read 3 dB
+high. Its deck now sets vntol=1e-9. In the mixer's decks the same setting changed the iteration
+count by about 1 %, so their Newton error sits far inside it.
+
 ## Layout: return tracks that doubled the collector capacitance
 The first redraw sized each row's return track so that the drop along it stayed under a tenth
 of the unit's rppd drop. Rows of 32 units then needed 20 to 22 um of Metal3, and with 232 units
 an outer pair the outer tracks reached 23 um. Every track runs under the Metal4 collector
 lines, so CP carried 2.4 pF of wiring against 0.76 pF before. The tracks are now sized against
 the unit's whole degeneration, its rppd and its own emitter resistance, on rows of about 24
-units: 7.6 um on the outer rows and 2.5 um on the centre rows, and CP carries 0.77 pF.
+units: 7.6 um on the outer rows and 2.5 um on the centre rows, and CP carries 0.77 pF (8.7 and
+2.9 um, and 0.78 pF, at the wider pitch that shared resistors took later).
 
 ## Layout: straps fed from one end
 With the end straps of the outer blocks fed from below, the drop from the first row to the last
