@@ -388,5 +388,9 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - moderate
      - The range-step, leakage and supply runs take coarser time steps, each checked against the
        old step at the three corners. The whole ``.ci/run`` of commit 0a604de took 113.8 CPU
-       minutes, with no row or sample cut.
+       minutes, with no row or sample cut. The tracked triplet took it to 205.3 (commit b3d9ddd).
+       The 12 ns runs now take a 1 ps step limit (figures within 0.01 dB of 0.5 ps at the three
+       corners) and every two triplet units share one rppd of half the value (half the
+       triplet's resistors and emitter nodes, the same figures): ``.ci/run`` of commit 636d068
+       took 110.7 CPU minutes on an idle 8-core machine, again with no row or sample cut.
      - the README's run times

@@ -32,65 +32,71 @@ curves. What is not met stands in `signoff/pending`.
 
 | row | limit | extracted tt | slow_cold | fast_hot | model tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.06 dB | 4.13 dB | 4.04 dB | | | |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.91 dBm | +4.31 dBm | +10.62 dBm | rejected | +3.35 dBm | rejected |
-| linear OIP3, stretch | >= +6 dBm | +7.91 dBm | +4.31 dBm | +10.62 dBm | | | |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.22, 3.18 | 3.23, 3.20 | 3.15, 3.15 | 3.30, 3.30 | 3.22, 3.22 | 3.49, 3.48 |
+| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.05 dB | 4.12 dB | 4.03 dB | | | |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.91 dBm | +4.30 dBm | +10.62 dBm | rejected | +3.34 dBm | rejected |
+| linear OIP3, stretch | >= +6 dBm | +7.91 dBm | +4.30 dBm | +10.62 dBm | | | |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.21, 3.19 | 3.23, 3.19 | 3.16, 3.15 | 3.40, 3.44 | 3.27, 3.26 | 3.76, 3.84 |
 | model against transistors, linear OIP3 | <= 1.5 dB | | | | no figure | 0.96 dB | no figure |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.64 dBm | -6.23 dBm | -1.67 dBm | | | |
-| IM3 slopes, low-power | 2.7 to 3.3 | 3.00, 2.95 | 3.01, 2.96 | 3.00, 2.95 | | | |
-| linear gain at -35 dBm | >= -1 dB | 8.03 dB | 8.11 dB | 8.11 dB | | 7.82 dB | |
-| low-power gain at -40 dBm | >= -1 dB | 3.99 dB | 4.02 dB | 3.98 dB | | | |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.65 dBm | -6.23 dBm | -1.68 dBm | | | |
+| IM3 slopes, low-power | 2.7 to 3.3 | 3.00, 2.95 | 3.01, 2.96 | 2.99, 2.95 | | | |
+| linear gain at -35 dBm | >= -1 dB | 8.02 dB | 8.10 dB | 8.10 dB | | 7.81 dB | |
+| low-power gain at -40 dBm | >= -1 dB | 3.97 dB | 4.00 dB | 3.97 dB | | | |
 | output P1dB, linear (own row) | >= -7.6 dBm | | | | -3.9 dBm | -7.1 dBm | -1.3 dBm |
 | output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.0 dBm | -17.7 dBm | -12.9 dBm |
 | VCE, linear two-tone | 0.3 to 1.5 V | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V | | | |
 | VCE, low-power two-tone | 0.3 to 1.5 V | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V | | | |
-| LO leakage, worst of 20 samples, linear (power mean) | <= -32 dBm | -40.3 dBm (-46.4) | -42.3 dBm (-47.9) | -38.7 dBm (-45.0) | | | |
-| LO leakage, worst of 20 samples, low-power (power mean) | <= -32 dBm | -41.4 dBm (-47.7) | -43.4 dBm (-49.5) | -39.7 dBm (-46.2) | | | |
+| LO leakage, worst of 20 samples, linear (power mean) | <= -32 dBm | -35.8 dBm (-42.1) | -38.0 dBm (-44.2) | -34.2 dBm (-40.3) | | | |
+| LO leakage, worst of 20 samples, low-power (power mean) | <= -32 dBm | -39.4 dBm (-45.0) | -41.3 dBm (-47.0) | -37.8 dBm (-43.3) | | | |
 | supply current, linear | <= 36 mA | 33.0 mA | | | | | |
 | supply current, low-power | <= 22 mA | 18.8 mA | | | | | |
 | range-step settling | <= 200 ns | 5.4 ns | 5.3 ns | 4.9 ns | | | |
 | bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us | | | |
 | outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.013 % | 0.014 % | | | |
 | triplet transconductance at zero input (own row) | >= 90 mS | 149 mS | 134 mS | 166 mS | | | |
-| each pair's R_E I / V_T, centre (own row) | 0.788 to 1.066 | 0.927 | 0.981 | 0.874 | | | |
-| each pair's R_E I / V_T, outer A and B (own rows) | 1.039 to 1.405 | 1.222 | 1.359 | 1.110 | | | |
+| each pair's R_E I / V_T, centre (own row) | 0.788 to 1.066 | 0.928 | 0.982 | 0.875 | | | |
+| each pair's R_E I / V_T, outer A and B (own rows) | 1.039 to 1.405 | 1.223 | 1.359 | 1.110 | | | |
 | LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.347 V | 0.341 V | 0.351 V | | | |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.1 dBm | -116.6 dBm | -112.4 dBm | | | |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.7 dBm | -116.7 dBm | -112.4 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit b3d9ddd on this machine, with an
-empty HOME, with all 60 leakage samples run. A rejected pair has an IM3 slope outside 2.7 to
-3.3 dB/dB, so the bench prints no OIP3 for it. The model's own pair lies outside the window at
-tt and fast_hot (slopes 3.30 and 3.49), so the model's error has a figure at slow_cold alone.
+The figures come from `.ci/run` in a fresh clone of commit 636d068 on this machine, with an
+empty HOME, with all 60 leakage samples run. A rejected pair has an IM3 slope outside 2.7 to 3.3
+dB/dB, so the bench prints no OIP3 for it. The model's own pair lies outside the window at tt
+and fast_hot (slopes up to 3.44 and 3.84), so the model's error has a figure at slow_cold alone.
 Each leakage cell gives the worst of 20 samples and, in parentheses, the power mean of the 20.
-signoff's table marks the extracted figures "met on the schematic"; each run folder's
-`cells.spice` holds the three drawn cells as extracted by Magic.
+Sharing the triplet's resistors drew every mismatch sample afresh, and the fast_hot linear
+sample that now sets the row keeps 2.2 dB of margin, where the earlier draw kept 6.7 dB. A wider
+check of the offset that the quad commutes found the two triplets alike: the differential output
+with the LO held at +0.894 V less that at -0.894 V, over 98 fixed-seed samples at fast_hot each,
+was 5.09 mV rms with unshared resistors and 5.42 mV shared (scratch operating-point runs,
+extracted). signoff's table marks the extracted figures "met on the schematic"; each run
+folder's `cells.spice` holds the three drawn cells as extracted by Magic.
 
 ### Triplet point
 
 The outer pairs' skew now comes from rppd, so it follows the PTAT tails over corners. The
 `triplet_skew` bench fits each pair's emitter resistance as the model's block runs do, but on
 DC sweeps with self-heating off in every npn13G2, and prints R_E I / V_T with each pair's own
-tail (`.ci/run` of commit b3d9ddd, extracted):
+tail (`.ci/run` of commit 636d068, extracted):
 
 | pair | tt | slow_cold | fast_hot | slow_cold, fast_hot against tt |
 |---|---|---|---|---|
-| centre | 0.927 | 0.981 | 0.874 | +5.8 %, -5.7 % |
-| outer A, outer B | 1.222 | 1.359 | 1.110 | +11.2 %, -9.2 % |
+| centre | 0.928 | 0.982 | 0.875 | +5.8 %, -5.7 % |
+| outer A, outer B | 1.223 | 1.359 | 1.110 | +11.2 %, -9.2 % |
 
 The earlier triplet, whose skew was the small units' own emitter resistance, gave 1.04, 1.21 and
 0.89 for its outer pairs on the same fit (+16 % and -14 %, scratch runs of its schematic). With
-the skew tracking, every corner sits at nearly the same IM3 slope (3.15 to 3.23 on the lower
+the skew tracking, every corner sits at nearly the same IM3 slope (3.16 to 3.23 on the lower
 side), where the earlier triplet spread from 2.86 at fast_hot to 3.15 at slow_cold. At a given
 slope the triplet's intercept current follows its tail current, and the PTAT tails are 29 %
 lower at slow_cold than at tt, so slow_cold stays about 3.6 dB under tt. Linear OIP3 at
-slow_cold is therefore +4.31 dBm, short of the +5 dBm that the point was meant to reach and of
-the +6 dBm stretch row; `doc/failures.md` gives the three attempts. The one that reached
-+5.18 dBm (schematic) needs outer pairs of 224:8, and its mixer benches cost so much more that
-the CI would pass 180 CPU minutes. Every IM3 slope lies inside the specification's 2.7 to 3.3,
-but the lower side reaches 3.22 and 3.23 at tt and slow_cold, above the 3.2 that the point
-aimed for; a lower slope costs about 0.3 dB of OIP3 for each 0.03 (isothermal sweeps of the
-triplet, scratch runs).
+slow_cold is therefore +4.30 dBm, short of the +5 dBm that the point was meant to reach and of
+the +6 dBm stretch row; `doc/failures.md` gives the three attempts. The one that reached +5.18
+dBm (schematic) needs outer pairs of 224:8, and each mixer run of it took 1.6 times the CPU time
+(with a resistor on every unit), which on the present CI would mean about 170 CPU minutes, an
+estimate from the run times below. Every IM3 slope lies inside the specification's 2.7 to 3.3,
+but the lower side reaches 3.21 and 3.23 at tt and slow_cold, above the 3.2 that the point aimed
+for; a lower slope costs about 0.3 dB of OIP3 for each 0.03 (isothermal sweeps of the triplet,
+scratch runs).
 
 `gm_sweep` runs the specified DC sweep and, beside it, the same sweep with self-heating off. Both
 show one broad maximum with no ripple at every corner (149 and 147 mS at tt, 134 and 134 mS at
@@ -164,16 +170,16 @@ low-power range plain and rotated agree within 0.34 dB at every corner and level
 
 ### What stays open
 
-Linear OIP3 at slow_cold is +4.31 dBm, short of the +5 dBm that the tracking skew aimed for and of
-the +6 dBm stretch row (section Triplet point, three attempts in `doc/failures.md`). The model's
-own linear pair is rejected at tt and fast_hot (slopes 3.30 and 3.49), where the transistors'
-pair lies at 3.22 and 3.15: the model is fitted to DC sweeps that carry static self-heating
-(review finding DC-2), so the agreement row has a figure at slow_cold alone (0.96 dB). The
-simulator floor of the upconvert bench (own row, -128 dBm) is -112.4 dBm at fast_hot, set by
-the thermal step of the limiter when the LO starts, then the quad's and the followers'
-(`doc/failures.md`, with three recorded attempts). Every first iteration of the operating point
-still ends in gmin stepping (review finding DC-7, `doc/design_review.rst`). Each of these
-stands in `signoff/pending`.
+Linear OIP3 at slow_cold is +4.30 dBm, short of the +5 dBm that the tracking skew aimed for and
+of the +6 dBm stretch row (section Triplet point, three attempts in `doc/failures.md`). The
+model's own linear pair is rejected at tt and fast_hot (slopes 3.40 and 3.44, 3.76 and 3.84),
+where the transistors' pair lies at 3.21 and 3.19, 3.16 and 3.15: the model is fitted to DC
+sweeps that carry static self-heating (review finding DC-2), so the agreement row has a figure
+at slow_cold alone (0.96 dB). The simulator floor of the upconvert bench (own row, -128 dBm) is
+-112.4 dBm at fast_hot, set by the thermal step of the limiter when the LO starts, then the
+quad's and the followers' (`doc/failures.md`, with three recorded attempts). Every first
+iteration of the operating point still ends in gmin stepping (review finding DC-7,
+`doc/design_review.rst`). Each of these stands in `signoff/pending`.
 
 ### Crossings
 
@@ -351,34 +357,30 @@ means that everything that failed is on the pending list, which `make test` prin
 
 ## Run times
 
-Wall time of one run at tt inside the `.ci/run` of commit b3d9ddd, with up to eight runs
+Wall time of one run at tt inside the `.ci/run` of commit 636d068, with up to eight runs
 sharing eight cores and one ngspice thread each (KLU solver), taken from the run folders' file
 times:
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each) | 622 s, 604 s |
-| model (block runs, model two-tone and the transistors' linear two-tone) | 742 s |
-| upconvert (two 12 ns runs) | 618 s |
-| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 126 s |
-| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 52 s |
-| supply (5 ps step) | 56 s |
-| model_figures (block runs, model two-tone and both compression sweeps) | 52 s |
-| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 43 s, 26 s, 9 s, 4 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each, 1 ps step) | 309 s, 255 s |
+| model (block runs, model two-tone and the transistors' linear two-tone) | 316 s |
+| upconvert (two 12 ns runs, 1 ps step) | 267 s |
+| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 86 s |
+| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 35 s (40.5 s the mean of all 60) |
+| supply (5 ps step) | 36 s |
+| model_figures (block runs, model two-tone and both compression sweeps) | 39 s |
+| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 23 s, 15 s, 6 s, 2 s |
 
 The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
 60 leakage samples, the model benches and both planted circuit faults, and the three drawn
-cells with the planted layout fault) took 36 min 17 s of wall time and 205.3 min of CPU time
-(user 204.3 min, sys 1.0 min) on this 8-core machine, with an empty HOME; the gadmix
-specification rows took 1783 s of it and the two circuit faults 302 s. That is over the
-150 CPU minutes that the CI aims for, and a 2-core machine would need about 103 minutes of
-its 120. The triplet is a small part of it: two leakage samples at tt, run side by side on
-this machine with `signoff sim ... lo_leakage --samples 2`, took 115.2 CPU seconds with the
-present triplet and 102.6 with the earlier one (commit 0be63fa), 12 % more. The same CI of
-commit 0a604de measured 113.8 CPU minutes on the machine of that session, so most of the
-difference is this machine's speed. The first tracked triplet (132:12 over 72 ohm, commit
-a94f27f) took 308 CPU minutes here, which is why the landed one has fewer outer units. The
-run times stand in `signoff/pending` as `ci_time`.
+cells with the planted layout fault) took 17 min 53 s of wall time and 110.7 min of CPU time
+(user 110.0 min, sys 0.7 min) on this 8-core machine, with an empty HOME and nothing else
+running; the gadmix specification rows took 924 s of it and the two circuit faults 56 s. A
+2-core machine would need about 56 minutes. The CI of commit b3d9ddd took 205.3 CPU minutes on
+the same machine. Two changes halved the mixer runs (`doc/failures.md`): the 12 ns runs take a
+1 ps step limit instead of 0.5 ps, and every two triplet units share one rppd, which halves the
+triplet's resistors and emitter nodes in the extracted netlist.
 
 The range-step, leakage and supply runs were shortened earlier from 10 ps, 1 ps and 1 ps steps
 at reltol 1e-4: each bench's comment gives the comparison runs behind its step.

@@ -57,7 +57,7 @@ Every figure below names the run that made it. Three corners are signed off: tt 
 27 C), slow_cold (ss with worst-case passives and HBTs, 3.0 V, -40 C) and fast_hot (ff with
 best-case passives and HBTs, 3.6 V, 85 C).
 
-- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit b3d9ddd. Its mixer netlist
+- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit 636d068. Its mixer netlist
   holds the quad, the triplet and the tails as extracted from their drawn layout (capacitance
   only) and the other five cells as schematics. signoff's own table marks these figures "met on
   the schematic"; each run folder's `cells.spice` holds the three drawn cells as extracted by
@@ -80,25 +80,25 @@ parentheses.
 
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.91 dBm | +4.31 dBm | +10.62 dBm |
+| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.91 dBm | +4.30 dBm | +10.62 dBm |
 | | | sch | +7.70 dBm | +4.27 dBm | +10.07 dBm |
-| | | mod | rejected (3.30, 3.30) | +3.35 dBm | rejected (3.49, 3.48) |
-| low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -3.64 dBm | -6.23 dBm | -1.67 dBm |
+| | | mod | rejected (3.40, 3.44) | +3.34 dBm | rejected (3.76, 3.84) |
+| low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -3.65 dBm | -6.23 dBm | -1.68 dBm |
 | | | sch | -3.69 dBm | -6.16 dBm | -2.05 dBm |
 | model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | no figure (model pair rejected) | 0.96 dB | no figure (model pair rejected) |
-| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 8.03 dB | 8.11 dB | 8.11 dB |
+| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 8.02 dB | 8.10 dB | 8.10 dB |
 | | | sch | 6.96 dB | 6.94 dB | 7.05 dB |
-| | | mod | not printed | 7.82 dB | not printed |
-| conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 3.99 dB | 4.02 dB | 3.98 dB |
+| | | mod | not printed | 7.81 dB | not printed |
+| conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 3.97 dB | 4.00 dB | 3.97 dB |
 | | | sch | 5.14 dB | 5.32 dB | 5.03 dB |
-| conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.06 dB | 4.13 dB | 4.04 dB |
+| conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.05 dB | 4.12 dB | 4.03 dB |
 | | | sch | 5.18 dB | 5.38 dB | 5.06 dB |
 | VCE of every npn13G2, linear two-tone | 0.3 to 1.5 V | ext | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V |
 | | | sch | 0.39 to 1.27 V | 0.41 to 1.29 V | 0.36 to 1.26 V |
 | VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V |
 | | | sch | 0.40 to 1.27 V | 0.43 to 1.31 V | 0.38 to 1.45 V |
-| LO leakage, no IF, worst of 20 mismatch samples, linear | <= -32 dBm | ext | -40.3 dBm | -42.3 dBm | -38.7 dBm |
-| LO leakage, no IF, worst of 20 mismatch samples, low-power | <= -32 dBm | ext | -41.4 dBm | -43.4 dBm | -39.7 dBm |
+| LO leakage, no IF, worst of 20 mismatch samples, linear | <= -32 dBm | ext | -35.8 dBm | -38.0 dBm | -34.2 dBm |
+| LO leakage, no IF, worst of 20 mismatch samples, low-power | <= -32 dBm | ext | -39.4 dBm | -41.3 dBm | -37.8 dBm |
 | supply current at 3.3 V, linear | <= 36 mA | ext | 33.0 mA | | |
 | supply current at 3.3 V, low-power | <= 22 mA | ext | 18.8 mA | | |
 | gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.3 ns | 4.9 ns |
@@ -114,8 +114,8 @@ The project's own rows, from the same runs:
 | triplet transconductance at zero input | >= 90 mS | ext | 149 mS | 134 mS | 166 mS |
 | LO swing at the quad bases, peak differential, smaller range | >= 0.25 V | ext | 0.347 V | 0.341 V | 0.351 V |
 | outer tail current in the low-power range | <= 1 % | ext | 0.014 % | 0.013 % | 0.014 % |
-| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -114.1 dBm | -116.6 dBm | -112.4 dBm |
-| model linear OIP3 | >= +3 dBm | mod | rejected (3.30, 3.30) | +3.35 dBm | rejected (3.49, 3.48) |
+| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -114.7 dBm | -116.7 dBm | -112.4 dBm |
+| model linear OIP3 | >= +3 dBm | mod | rejected (3.40, 3.44) | +3.34 dBm | rejected (3.76, 3.84) |
 | model output P1dB, linear | >= -7.6 dBm | mod | -3.9 dBm | -7.1 dBm | -1.3 dBm |
 | model output P1dB, low-power | >= -21.6 dBm | mod | -15.0 dBm | -17.7 dBm | -12.9 dBm |
 
@@ -123,16 +123,16 @@ The P1dB rows hold each range no lower than a pure cubic with the specified OIP3
 compress (10.6 dB under its OIP3).
 
 Stretch row: linear OIP3 of at least +6 dBm, extracted, at every corner. It is met at tt
-(+7.91 dBm extracted) and fast_hot (+10.62 dBm) and missed at slow_cold (+4.31 dBm). It gates
+(+7.91 dBm extracted) and fast_hot (+10.62 dBm) and missed at slow_cold (+4.30 dBm). It gates
 nothing.
 
 ## What stays open
 
 - The model's agreement at tt and fast_hot. The transistors' pair is accepted there, but the
-  model's own pair is rejected (slopes 3.30 and 3.49), because the model is fitted to DC sweeps
+  model's own pair is rejected (slopes up to 3.44 and 3.84), because the model is fitted to DC sweeps
   that carry static self-heating and its electrical curve then sits nearer a cubic null than the
   transistors' does.
-- The simulator floor (own row) at -112.4 to -116.6 dBm against -128 dBm, set by the thermal
+- The simulator floor (own row) at -112.4 to -116.7 dBm against -128 dBm, set by the thermal
   step of the limiter, the quad and the followers when the LO starts (`doc/failures.md`). At
   fast_hot it keeps the plain IM3 at -35 dBm within 0.6 dB of the delay-rotated value, not
   within 0.5 dB; the signed OIP3 lies within 0.2 dB of the rotated one at every corner
@@ -211,18 +211,18 @@ load and levels) and the same measurement code. Its pair-state nodes need reltol
 transistor benches run at 1e-5.
 
 Parameters that the sign-off run's block runs found (`model_figures` bench log at each corner,
-`.ci/run` of commit b3d9ddd; the `model` bench makes the same block runs):
+`.ci/run` of commit 636d068; the `model` bench makes the same block runs):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | centre tail | 6.24 mA | 4.43 mA | 8.28 mA |
 | outer tails A, B | 6.96, 6.96 mA | 4.94, 4.94 mA | 9.23, 9.23 mA |
 | V_T (fitted) | 26.6 mV | 20.4 mV | 32.1 mV |
-| outer pair offsets | +88.8, -88.8 mV | +71.2, -71.2 mV | +103.0, -103.0 mV |
+| outer pair offsets | -88.8, +88.8 mV | +71.2, -71.2 mV | -103.0, +103.0 mV |
 | centre pair offset | 0.00 mV | 0.00 mV | 0.00 mV |
-| R_E centre, outer | 3.94, 4.33 ohm | 4.52, 5.42 ohm | 3.41, 3.41 ohm |
+| R_E centre, outer | 3.94, 4.34 ohm | 4.53, 5.43 ohm | 3.42, 3.41 ohm |
 | alpha | 1.000 | 1.000 | 1.001 |
-| R_IF, C_IF | 100.1 ohm, 460 fF | 108.5 ohm, 494 fF | 92.0 ohm, 431 fF |
+| R_IF, C_IF | 100.1 ohm, 486 fF | 108.6 ohm, 521 fF | 92.0 ohm, 457 fF |
 | R_LO, g_LO | 100.5 ohm, 0.78 | 109.1 ohm, 0.73 | 92.0 ohm, 0.84 |
 | R_L, f_L | 78.1 ohm, 17.0 GHz | 84.9 ohm, 14.9 GHz | 71.4 ohm, 19.5 GHz |
 | fit residual, rms of the swing | 0.02 % | 0.02 % | 0.02 % |

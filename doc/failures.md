@@ -373,6 +373,8 @@ linear two-tone), 52 for the 60 leakage samples. Two changes, each checked on it
   (+7.916 dBm, slopes 3.210 and 3.195, tt). The pitch grew from 5.8 to 6.7 um so that a 12 um
   rppd fits under each two units, and the triplet is 216.2 by 215.0 um with 0.78 pF on CP.
 
+With both, `.ci/run` of commit 636d068 took 110.7 CPU minutes (17 min 53 s on eight cores).
+
 The behavioural check of the two-tone measurement failed at the 1 ps step: its outputs sit at
 0 V, where the 1 uV vntol, not reltol, bounds Newton's error, and its IM3 at -35 dBm read 3 dB
 high. Its deck now sets vntol=1e-9. In the mixer's decks the same setting changed the iteration
