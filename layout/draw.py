@@ -823,7 +823,8 @@ def tails(drawing):
 
     # The ground rows are strapped at both ends, and the straps meet on a bus at the bottom edge.
     widest = max(len(grid[0]) for grid in plans)
-    left, right = -PITCH_X // 2, (widest - 1) * PITCH_X + PITCH_X // 2
+    pitch = drawing.pitch
+    left, right = -pitch // 2, (widest - 1) * pitch + pitch // 2
     columns = strap_columns(left, right, 1, GROUND_STRAP_WIDTH)
     ends = ((columns[0][0][0] + columns[0][0][1]) / 2000, (columns[0][1][0] + columns[0][1][1]) / 2000)
 
@@ -835,9 +836,9 @@ def tails(drawing):
         return TrackFigure("GND", feet, amps, ends, row_resistor(row))
 
     centre_nets, outer_nets = ["EC"], ["EA", "EB"]
-    centre = draw_block(drawing, plans[0], (widest - len(plans[0][0])) * PITCH_X // 2,
+    centre = draw_block(drawing, plans[0], (widest - len(plans[0][0])) * pitch // 2,
                         -band_height(centre_nets, BUS_WIDTH), sizing)
-    outer = draw_block(drawing, plans[1], (widest - len(plans[1][0])) * PITCH_X // 2, centre.bottom - 2 * BAND_GAP,
+    outer = draw_block(drawing, plans[1], (widest - len(plans[1][0])) * pitch // 2, centre.bottom - 2 * BAND_GAP,
                        sizing)
     blocks = [centre, outer]
     bases = sorted({net for block in blocks for net, *_ in block.b_tracks})
