@@ -394,3 +394,58 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
        triplet's resistors and emitter nodes, the same figures): ``.ci/run`` of commit 636d068
        took 110.7 CPU minutes on an idle 8-core machine, again with no row or sample cut.
      - the README's run times
+
+Review of the LO start
+----------------------
+
+The limiter with a supply-independent tail was reviewed on the netlists of commit 0be63fa, from
+its CI run, the limiter's operating points at the supply extremes, the linear two-tone at the two
+supply crossings and delay-rotated runs. The rows marked open stand in ``signoff/pending``
+(``lo_start_review``, and ``crossings`` for LS-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - LS-1
+     - The linear two-tone at fast_hot and 3.0 V had its lowest VCE at 0.334 V, close to the
+       0.3 V limit, and the crossings had not run on the new limiter.
+     - moderate
+     - Open. ``make crossings`` on the netlists of commit 7bbfe93 gives 0.318 V there, with the
+       linear pair rejected (slopes 3.34 and 3.30), so the case is worse on the tracked
+       triplet.
+     - ``make crossings``, README section Crossings
+   * - LS-2
+     - At fast_hot the plain IM3 at -25 dBm lay 0.66 to 0.81 dB off its delay-rotated value,
+       from the IF's own start.
+     - minor
+     - None needed for the row; the rotated figures are to be kept beside the plain ones when
+       the triplet changes. Open: ``make rotated`` has not run on the tracked triplet.
+     - ``make rotated`` at the three corners
+   * - LS-3
+     - The fast_hot linear leakage row kept 2.1 dB, and its worst sample lay 8.2 dB above the
+       samples' power mean, so a redraw of the samples can lose the margin.
+     - moderate
+     - Open. The power means are printed beside the worst samples in the README. The redraw that
+       the shared triplet resistors caused left 2.2 dB (power mean -40.3 dBm).
+     - ``lo_leakage`` at every corner
+   * - LS-4
+     - Linear OIP3 at slow_cold (+4.26 dBm) came from the skew's drift with the HBT card and the
+       cold, and from the PTAT tails.
+     - serious
+     - DC-3's fix: each pair's R_E I / V_T now holds within 12 % of tt. Linear OIP3 at slow_cold
+       is +4.30 dBm; three attempts toward +5 dBm are in ``doc/failures.md``. A flatter tail
+       law is not tried yet.
+     - ``twotone_linear`` at slow_cold; ``triplet_skew`` rows
+   * - LS-5
+     - Fitted to an isothermal sweep, the model agreed at fast_hot but read tt and slow_cold
+       1.2 to 1.4 dB low: part input current against the source, part the core at 1 GHz, part
+       the fit.
+     - serious
+     - Open. The model still fits self-heated sweeps (DC-2).
+     - ``model_oip3_agreement`` at every corner

@@ -191,33 +191,37 @@ two-tone benches, and the drawn cells' own benches at both supplies.
 
 | row | limit | slow_cold, 3.6 V | fast_hot, 3.0 V | ss, best-case passives | ff, worst-case passives |
 |---|---|---|---|---|---|
-| conversion gain, lower of both ranges | >= -1 dB | 4.99 dB | 4.73 dB | 4.76 dB | 4.98 dB |
-| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.54 dBm (3.15, 3.13) | +7.76 dBm (3.12, 3.08) | +3.70 dBm (3.13, 3.13) | rejected (2.63, 2.72) |
-| low-power OIP3 | >= -11 dBm | -6.57 dBm | -2.21 dBm | -5.66 dBm | -3.00 dBm |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.52 to 1.31 V | 0.34 to 1.24 V | 0.55 to 1.45 V | not printed |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.53 to 1.35 V | 0.44 to 1.25 V | 0.66 to 1.47 V | 0.300 to 1.42 V |
+| conversion gain, lower of both ranges | >= -1 dB | 4.22 dB | 3.93 dB | 4.35 dB | 3.81 dB |
+| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.43 dBm (3.23, 3.18) | rejected (3.34, 3.30) | +4.68 dBm (3.07, 3.06) | rejected (3.67, 3.45) |
+| low-power OIP3 | >= -11 dBm | -6.13 dBm | -1.73 dBm | -4.93 dBm | -2.88 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.43 to 1.30 V | 0.318 to 1.23 V (see below) | 0.39 to 1.33 V | 0.328 to 1.26 V (see below) |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.44 to 1.36 V | 0.43 to 1.23 V | 0.47 to 1.35 V | 0.34 to 1.435 V |
 | bias start-up | <= 10 us | 0.38 us | 0.53 us | 0.46 us | 0.50 us |
-| triplet transconductance | >= 90 mS | 114 mS | 137 mS | 135 mS | 115 mS |
+| triplet transconductance | >= 90 mS | 136 mS | 164 mS | 161 mS | 138 mS |
 | outer tail current, low-power | <= 1 % | 0.013 % | 0.014 % | 0.013 % | 0.014 % |
-| LO swing at the quad bases | >= 0.25 V | 0.38 V | 0.33 V | 0.31 V | 0.41 V |
-| simulator floor | <= -128 dBm | -116.0 dBm | -112.9 dBm | -116.0 dBm | -113.6 dBm |
+| LO swing at the quad bases | >= 0.25 V | 0.37 V | 0.32 V | 0.37 V | 0.32 V |
+| simulator floor | <= -128 dBm | -114.9 dBm | -112.8 dBm | -112.2 dBm | -115.9 dBm |
 
 The drawn cells' own rows, at slow_cold and fast_hot each at 3.0 and 3.6 V, gave a quad
-conversion of -5.51 to -5.17 dB, a triplet gm droop of -1.81 to -0.21 dB and a tail ratio of
+conversion of -5.51 to -5.17 dB, a triplet gm droop of -2.91 to -1.09 dB and a tail ratio of
 1.116, all met.
 
-The runs were made by `make crossings` while `make test` ran at commit 3c5b599 (sign-off
-options `klu rshunt=1e12 gmin=1e-10`), at the lowest priority beside it. At ff with
-worst-case passives, upconvert and the low-power two-tone bench found no operating point under
-those options; they were run again with `signoff sim benches/crossings.toml upconvert
-twotone_lowpower --corner fast_slow_passives` under the options the sign-off now uses
-(`rshunt=1e11 gmin=1e-9`), which gave the figures in that column. Two cases stay on the
-watch list. The linear pair at ff with worst-case passives is rejected, as fast_hot was before
-the limiter's tail stopped following VCC. The low-power VCE at the same crossing meets 0.3 V by
-0.2 mV, in the limiter's on side, whose tail current then rose with VCC. The crossings have not
-been run again on the new limiter, and the table holds the earlier triplet. The supply crossings took 23 min 22 s and 6 min 52 s of
-wall time (21.1 and 19.5 min of CPU time), and the passives crossings 21 min 9 s (29.6 min of
-CPU time), each with three runs at a time.
+The figures come from `make crossings` on the netlists of commit 7bbfe93 (the tracked triplet
+with shared resistors, extracted, and the sign-off options `klu rshunt=1e11 gmin=1e-10
+gminfactor=2`), run with `CROSSING_JOBS=8` on an otherwise idle machine. The supply crossings
+took 4 min 34 s and 3 min 35 s of wall time (13.4 and 10.6 min of CPU time), and the passives
+crossings 3 min 52 s (21.7 min of CPU time). The drawn cells' runs came after them.
+
+Two crossings fail. At fast_hot and 3.0 V and at ff with worst-case passives the linear pair is
+rejected, with the IM3 slope above 3.3 on the lower side, so the bench prints neither OIP3 nor
+gain nor VCE there. The VCE in those two cells was read from the same runs' raw files with
+`python3 -m gadmix_measure.vce range twotone_lo.raw twotone_hi.raw --dir RUN`: 0.318 V at
+fast_hot and 3.0 V, under the 0.35 V that review finding LS-1 asks (the earlier triplet gave
+0.334 V), and 0.328 V at ff with worst-case passives. The earlier triplet read 3.12 and 3.08 at
+fast_hot and 3.0 V, and was rejected at ff with worst-case passives from the other side (2.63
+and 2.72). No run has isolated the cause of the rise yet. Both cases stand in `signoff/pending`
+(`crossings`) until the triplet point or the tail law is mended and the fast_hot 3.0 V case is
+kept as a row.
 
 ## How it works
 
@@ -305,7 +309,8 @@ currents). The script prints each hand figure as it draws and keeps it beside th
 triplet's worst rows are 0.59 mV against 6.0 mV (outer rows, 2.3 mA on 8.7 um) and 1.6 mV
 against 16.3 mV (centre rows, 2.1 mA on 2.9 um); the tails' rows are 20 mV against 350 mV on
 0.8 um. The triplet's units sit at a 6.7 um pitch, so that a 12 um rppd fits under each two,
-and its extracted wiring puts 0.78 pF on CP and 0.79 pF on CN.
+and its extracted wiring puts 0.78 pF on CP and 0.79 pF on CN (the netlist that
+`signoff run signoff/triplet.toml` extracted at commit 0f8acbc).
 
 No top level is drawn yet, so the nets between blocks carry wire-load estimates in
 `cells/gadmix.sp`, from a sketched floorplan of the core (`doc/floorplan.md`, `make

@@ -208,7 +208,10 @@ points alone of all 120 (scratch decks from the failed sign-off run) showed that
 gmin (1e-9 to 1e-12) or rshunt (1e10 to 1e12) held all of them, each losing three to eight,
 and that ngspice's transient start with finer steps did not help. Gmin stepping in factors of
 2 instead of 10 (`gminfactor=2`) held all 120, and so it did at gmin 1e-9 and 1e-11 and at
-rshunt 1e10.
+rshunt 1e10. The triplet's own configuration ran under KLU alone, and its DC sweep with ideal
+tail sinks lost its operating point near +0.25 V at tt on the redrawn cell, where one side of an
+outer pair is cut off. It now takes the mixer's options, and its droop figures are as before
+(-1.75, -2.91 and -1.09 dB).
 
 ## IM3 sides read from phase-rotated runs
 The upper IM3 of the first cut lay 5 dB under the lower at tt, and at fast_hot the linear pair
@@ -379,6 +382,14 @@ The behavioural check of the two-tone measurement failed at the 1 ps step: its o
 0 V, where the 1 uV vntol, not reltol, bounds Newton's error, and its IM3 at -35 dBm read 3 dB
 high. Its deck now sets vntol=1e-9. In the mixer's decks the same setting changed the iteration
 count by about 1 %, so their Newton error sits far inside it.
+
+## Linear pair rejected at the fast_hot 3.0 V crossing
+`make crossings` on the tracked triplet (netlists of commit 7bbfe93) rejects the linear pair at
+fast_hot and 3.0 V (IM3 slopes 3.34 and 3.30) and at ff with worst-case passives (3.67 and
+3.45). The linear VCE read from the same runs is 0.318 and 0.328 V, under the 0.35 V that the
+review of the LO start asks. The earlier triplet passed fast_hot and 3.0 V at slopes 3.12 and
+3.08 with 0.334 V. The cause is not isolated yet and nothing is mended; both cases stand in
+`signoff/pending`.
 
 ## Layout: return tracks that doubled the collector capacitance
 The first redraw sized each row's return track so that the drop along it stayed under a tenth
