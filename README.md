@@ -179,7 +179,9 @@ at slow_cold alone (0.96 dB). The simulator floor of the upconvert bench (own ro
 -112.4 dBm at fast_hot, set by the thermal step of the limiter when the LO starts, then the
 quad's and the followers' (`doc/failures.md`, with three recorded attempts). Every first
 iteration of the operating point still ends in gmin stepping (review finding DC-7,
-`doc/design_review.rst`). Each of these stands in `signoff/pending`.
+`doc/design_review.rst`). The linear pair is rejected at two crossings outside CI, fast_hot at
+3.0 V and ff with worst-case passives (section Crossings). Each of these stands in
+`signoff/pending`.
 
 ### Crossings
 

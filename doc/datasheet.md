@@ -138,6 +138,9 @@ nothing.
   within 0.5 dB; the signed OIP3 lies within 0.2 dB of the rotated one at every corner
   (`make rotated`, README).
 - Linear OIP3 at slow_cold misses the stretch row.
+- Two crossings outside CI reject the linear pair: fast_hot at 3.0 V (slopes 3.34 and 3.30,
+  lowest linear VCE 0.318 V) and ff with worst-case passives (3.67 and 3.45), from `make
+  crossings` on the netlists of commit 7bbfe93 (README, section Crossings).
 
 Each of these stands in `signoff/pending` with its best figure and its recorded attempts.
 
