@@ -106,14 +106,16 @@ xqd1 base1 base1 GND GND npn13G2 Nx=8
 xcd BASE3 GND cap_cmim w=20u l=20u
 
 * linear-range sinks
-* Six units of the VLS reference, 0.3 mA in the linear range, lower the quad bases by
-* about 0.17 V. Each sink is cascoded from the IF bias level, a quiet low-impedance node,
+* Eight units of the VLS reference, 0.4 mA in the linear range, lower the quad bases by
+* about 0.22 V. With six units the quad's VCE fell to 0.32 V at fast_hot and 3.0 V, where
+* the -25 dBm tones' IM3 rose 5 dB and the linear pair was rejected; the triplet keeps
+* 0.59 V there. Each sink is cascoded from the IF bias level, a quiet low-impedance node,
 * so that the LO on the quad bases does not reach the VLS line and, through the range
 * switch, VBN.
-xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=24u l=1u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
-xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=24u l=1u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
-xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=24u l=0.5u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
-xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=24u l=0.5u ng=6 as=5.7p ad=4.9p ps=32.5u pd=27.0u
+xmsp QBP_SINK VLS GND GND sg13_hv_nmos w=32u l=1u ng=8 as=7.3p ad=6.5p ps=41.5u pd=36.0u
+xmsn QBN_SINK VLS GND GND sg13_hv_nmos w=32u l=1u ng=8 as=7.3p ad=6.5p ps=41.5u pd=36.0u
+xmcp QBP IFB QBP_SINK GND sg13_hv_nmos w=32u l=0.5u ng=8 as=7.3p ad=6.5p ps=41.5u pd=36.0u
+xmcn QBN IFB QBN_SINK GND sg13_hv_nmos w=32u l=0.5u ng=8 as=7.3p ad=6.5p ps=41.5u pd=36.0u
 
 * wire loads
 xcw_qbp QBP GND cparasitic c=20f
