@@ -1,7 +1,8 @@
 gadmix triplet alone, transconductance droop over the input range
-* Ideal tail sinks at the tails' tt currents and collectors held where the quad holds
-* them, so the figure belongs to the triplet alone. The IF comes from 50 ohm a side.
-.param ifcm=1.5 centre_tail=6.4m outer_tail=7.14m
+* Ideal tail sinks at the currents that the mixer's tails carry at this corner (centre_tail and
+* outer_tail, from the configuration's corner) and collectors held where the quad holds them, so
+* the figure belongs to the triplet alone. The IF comes from 50 ohm a side.
+.param ifcm=1.5
 
 vcc vcc 0 {vdd}
 
