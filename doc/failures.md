@@ -384,12 +384,54 @@ high. Its deck now sets vntol=1e-9. In the mixer's decks the same setting change
 count by about 1 %, so their Newton error sits far inside it.
 
 ## Linear pair rejected at the fast_hot 3.0 V crossing
-`make crossings` on the tracked triplet (netlists of commit 7bbfe93) rejects the linear pair at
+`make crossings` on the tracked triplet (netlists of commit 7bbfe93) rejected the linear pair at
 fast_hot and 3.0 V (IM3 slopes 3.34 and 3.30) and at ff with worst-case passives (3.67 and
-3.45). The linear VCE read from the same runs is 0.318 and 0.328 V, under the 0.35 V that the
-review of the LO start asks. The earlier triplet passed fast_hot and 3.0 V at slopes 3.12 and
-3.08 with 0.334 V. The cause is not isolated yet and nothing is mended; both cases stand in
-`signoff/pending`.
+3.45), with the linear VCE at 0.318 and 0.328 V. The lowest VCE belonged to the quad, at the
+-25 dBm tones, while the triplet kept 0.67 V. Three runs of `twotone_linear` at fast_hot and
+3.0 V, each from that crossing's netlists, isolated the cause:
+
+| run | IM3 slopes | OIP3 |
+|---|---|---|
+| as drawn | 3.34, 3.30 | rejected |
+| self-heating off in every npn13G2 | 3.32, 3.30 | rejected |
+| 1.10 GHz tone rotated by delay (IM3 apart from the fundamentals' leakage) | 3.32, 3.32 | +6.96 dBm |
+| quad bases 55 mV lower (eight linear-range sink units, not six) | 3.26, 3.22 | +9.65 dBm |
+
+Neither the thermal drift nor the leakage into the IM3 bins moved the slope; the quad's
+headroom did. At the higher level the IM3 fell by 5 dB once the quad kept 0.38 V. The eight
+sinks are in the LO buffer. The limiter's tail reference is now the device with the least VCE
+(0.363 V at slow_cold, 0.369 V at fast_hot and 3.0 V), since the 3 VBE node under its cascode
+carries less of the dividers' current.
+
+## LO leakage power mean over -44 dBm at fast_hot
+The LO leakage of one mismatch sample is a DC offset current that the quad commutes, so its
+phase is fixed and its power follows a chi-square law of one degree of freedom. The worst of 20
+samples then lies 5.5 to 8.2 dB over their power mean in the runs so far. With a mean of
+-40.3 dBm (fast_hot, linear) about one redraw of the 20 samples in six crosses -32 dBm; with
+-44 dBm about one in 700. At fast_hot the low-power mean is -43.3 dBm.
+We split it by leaving mismatch on in one cell at a time (`mm_ok=0` on every other device,
+20 fixed-seed samples at fast_hot, extracted, scratch runs of the netlists of commit 8806c68):
+
+| mismatch only in | linear, power mean | low-power, power mean |
+|---|---|---|
+| every cell | -40.3 dBm | -43.3 dBm |
+| triplet | -43.4 dBm | -46.0 dBm |
+| tails | -48.1 dBm | -69.7 dBm |
+| quad | -49.0 dBm | -58.2 dBm |
+| LO buffer | -58.7 dBm | -69.5 dBm |
+| bias cell and range control (4 samples) | -58.8 dBm | -69.7 dBm |
+| loads and IF termination (4 samples) | -58.9 dBm | -69.9 dBm |
+
+With no mismatch at all the leakage is about -58.7 dBm, so every part that matters is random.
+The centre pair is the triplet's whole share in the low-power range and about half of it in the
+linear range. The kit draws each npn13G2's area factor alone, whatever its Nx, so an offset
+falls only as the square root of the instance count. A centre pair of 96 units a side (174 ohm
+shared rppd, the same R_E I / V_T) was drawn and run: DRC and LVS passed, but the collector
+capacitance rose from 804 to 1060 fF and the linear gain fell by 0.20, 0.25 and 0.18 dB at tt,
+slow_cold and fast_hot (low-power 0.28, 0.36 and 0.22 dB), and every mixer two-tone took 20 to
+47 % more CPU time. It was not kept, because the fix must not cost gain. Reaching -44 dBm at
+fast_hot in the linear range would take about 2.3 times less offset power across the triplet,
+the tails and the quad together, which by instance count alone is more than doubling all three.
 
 ## Layout: return tracks that doubled the collector capacitance
 The first redraw sized each row's return track so that the drop along it stayed under a tenth
