@@ -2,8 +2,13 @@
 .subckt bias VCC ICEN IOA IOB IOK VBN IFB LOB GND
 
 * delta-VBE core
-xq1 base base GND GND npn13G2 Nx=1 ; one unit at 25 uA
-xq2_1 collector base emitter GND npn13G2 Nx=1 ; eight units give VT ln(8) across rcore
+* The kit draws each instance's emitter area apart (10 % sigma, whatever its Nx), so only
+* more instances average the VBE mismatch: 4 against 32 halve the sigma of one against eight.
+xq1_1 base base GND GND npn13G2 Nx=1 ; four units, 6.25 uA each
+xq1_2 base base GND GND npn13G2 Nx=1
+xq1_3 base base GND GND npn13G2 Nx=1
+xq1_4 base base GND GND npn13G2 Nx=1
+xq2_1 collector base emitter GND npn13G2 Nx=1 ; 32 units keep the ratio of 8, VT ln(8) across rcore
 xq2_2 collector base emitter GND npn13G2 Nx=1
 xq2_3 collector base emitter GND npn13G2 Nx=1
 xq2_4 collector base emitter GND npn13G2 Nx=1
@@ -11,7 +16,31 @@ xq2_5 collector base emitter GND npn13G2 Nx=1
 xq2_6 collector base emitter GND npn13G2 Nx=1
 xq2_7 collector base emitter GND npn13G2 Nx=1
 xq2_8 collector base emitter GND npn13G2 Nx=1
-xrcore emitter GND GND rppd w=2u l=16.9u ; 2.2 kohm, 25 uA a branch and 400 uA at ICEN
+xq2_9 collector base emitter GND npn13G2 Nx=1
+xq2_10 collector base emitter GND npn13G2 Nx=1
+xq2_11 collector base emitter GND npn13G2 Nx=1
+xq2_12 collector base emitter GND npn13G2 Nx=1
+xq2_13 collector base emitter GND npn13G2 Nx=1
+xq2_14 collector base emitter GND npn13G2 Nx=1
+xq2_15 collector base emitter GND npn13G2 Nx=1
+xq2_16 collector base emitter GND npn13G2 Nx=1
+xq2_17 collector base emitter GND npn13G2 Nx=1
+xq2_18 collector base emitter GND npn13G2 Nx=1
+xq2_19 collector base emitter GND npn13G2 Nx=1
+xq2_20 collector base emitter GND npn13G2 Nx=1
+xq2_21 collector base emitter GND npn13G2 Nx=1
+xq2_22 collector base emitter GND npn13G2 Nx=1
+xq2_23 collector base emitter GND npn13G2 Nx=1
+xq2_24 collector base emitter GND npn13G2 Nx=1
+xq2_25 collector base emitter GND npn13G2 Nx=1
+xq2_26 collector base emitter GND npn13G2 Nx=1
+xq2_27 collector base emitter GND npn13G2 Nx=1
+xq2_28 collector base emitter GND npn13G2 Nx=1
+xq2_29 collector base emitter GND npn13G2 Nx=1
+xq2_30 collector base emitter GND npn13G2 Nx=1
+xq2_31 collector base emitter GND npn13G2 Nx=1
+xq2_32 collector base emitter GND npn13G2 Nx=1
+xrcore emitter GND GND rppd w=2u l=16.75u ; 2.2 kohm, 25 uA a branch and 400 uA at ICEN
 xmn1 ncascode ncascode base GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as xmn2, so q2 collector sits at q1 VBE
 xmn2 pgate ncascode collector GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; keeps q2 VCE near 0.7 V
 
