@@ -134,6 +134,21 @@ model-sweeps:
 	cat build/model_sweep.log
 	grep "Elapsed\|User time\|System time" build/model_sweep.time
 
+# Mismatch samples of the linear two-tone outside CI, at slow_cold where OIP3 has the least
+# margin: mean, sigma and worst sample of OIP3 and gain, and the samples whose IM3 slope is
+# rejected. The summary judges the run, so a sample without figures fails the target. Logs,
+# time and summary in build/mismatch/
+MISMATCH_SAMPLES ?= 20
+MISMATCH_JOBS ?= 3
+.PHONY: mismatch
+mismatch: setup $(GDS)
+	mkdir -p build/mismatch
+	-/usr/bin/time -v -o build/mismatch/slow_cold.time signoff sim signoff/gadmix.toml twotone_linear \
+	  --corner slow_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/slow_cold \
+	  > build/mismatch/slow_cold.log 2>&1
+	$(PYTHON) -m gadmix_measure.mismatch build/mismatch/slow_cold --bench twotone_linear --corner slow_cold \
+	  --samples $(MISMATCH_SAMPLES) --time build/mismatch/slow_cold.time --output build/mismatch/summary.md
+
 # Datasheet plots from a sign-off run (SIGNOFF_RUN) and the model sweeps
 SIGNOFF_RUN ?= build/signoff/gadmix
 plots:
