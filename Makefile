@@ -147,7 +147,7 @@ mismatch: setup $(GDS)
 	  --corner slow_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/slow_cold \
 	  > build/mismatch/slow_cold.log 2>&1
 	$(PYTHON) -m gadmix_measure.mismatch build/mismatch/slow_cold --bench twotone_linear --corner slow_cold \
-	  --samples $(MISMATCH_SAMPLES) --time build/mismatch/slow_cold.time --output build/mismatch/summary.md
+	  --samples $(MISMATCH_SAMPLES) --pin -35 --time build/mismatch/slow_cold.time --output build/mismatch/summary.md
 
 # Datasheet plots from a sign-off run (SIGNOFF_RUN) and the model sweeps
 SIGNOFF_RUN ?= build/signoff/gadmix

@@ -13,7 +13,7 @@ from .common import MeasureError
 # figure printed by the post command, its label and unit; the lowest value is the worst
 FIGURES = {
     "oip3_dbm": ("OIP3", "dBm"),
-    "gain_db": ("gain at the lower level", "dB"),
+    "gain_db": ("gain at the lower tone level", "dB"),
 }
 
 REJECTION = "IM3 slope outside"
@@ -100,20 +100,31 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
+def figure_label(name, pin):
+    text, unit = FIGURES[name]
+    if name == "gain_db" and pin is not None:
+        text = f"gain at {pin:g} dBm"
+    return f"{text} ({unit})"
+
+
 def summary(arguments):
     folders = sample_folders(arguments.run, arguments.bench, arguments.corner, arguments.samples)
     samples = [read_sample(folder) for folder in folders]
     rejected = [sample for sample in samples if sample.rejection is not None]
+    nominal = read_sample(folders[0].parent / arguments.corner)
 
     def label(sample):
         return sample.name + (f" (seed {sample.seed})" if sample.seed is not None else "")
 
     lines = [f"{arguments.bench} at {arguments.corner}, {len(samples)} mismatch samples: "
-             f"{len(samples) - len(rejected)} measured, {len(rejected)} rejected", ""]
-    lines += ["| Figure | Mean | Sigma | Worst | Worst sample |", "|---|---|---|---|---|"]
-    for name, (text, unit) in FIGURES.items():
+             f"{len(samples) - len(rejected)} measured, {len(rejected)} rejected for an IM3 slope "
+             "outside the window", ""]
+    lines += ["| Figure | Without mismatch | Mean | Sigma | Worst | Worst sample |", "|---|---|---|---|---|---|"]
+    for name in FIGURES:
         mean, sigma, worst = statistics_of(samples, name)
-        lines.append(f"| {text} ({unit}) | {mean:.2f} | {sigma:.2f} | {worst.values[name]:.2f} | {label(worst)} |")
+        plain = "rejected" if nominal.rejection is not None else f"{nominal.values[name]:.2f}"
+        lines.append(f"| {figure_label(name, arguments.pin)} | {plain} | {mean:.2f} | {sigma:.2f} | "
+                     f"{worst.values[name]:.2f} | {label(worst)} |")
     if rejected:
         lines += ["", "Rejected samples:"]
         lines += [f"- {label(sample)}: {sample.rejection}" for sample in rejected]
@@ -129,6 +140,7 @@ def main():
     command.add_argument("--bench", required=True)
     command.add_argument("--corner", required=True)
     command.add_argument("--samples", type=int, required=True, help="samples the run was asked for")
+    command.add_argument("--pin", type=float, help="lower tone level in dBm, for the gain's label")
     command.add_argument("--time", help="output of /usr/bin/time -v for the run")
     command.add_argument("--output", help="also write the summary here")
     arguments = command.parse_args()
