@@ -3,7 +3,8 @@ import shutil
 import pytest
 
 from gadmix_measure.common import MeasureError
-from gadmix_measure.mismatch import read_time
+from gadmix_measure.mismatch import REJECTION, read_time
+from gadmix_measure.twotone import Products, SlopeRejected, intercept
 
 ARGUMENTS = ["--bench", "twotone_linear", "--corner", "slow_cold", "--pin", "-35"]
 
@@ -84,3 +85,11 @@ def test_time_without_cpu_line_fails(tmp_path):
     path.write_text("\tElapsed (wall clock) time (h:mm:ss or m:ss): 1:02:03\n")
     with pytest.raises(MeasureError, match="no line for user time"):
         read_time(path)
+
+
+def test_rejection_text_is_what_twotone_prints():
+    low = Products(-27.0, -27.0, -90.0, -90.0)
+    high = Products(-17.0, -17.0, -55.0, -60.0)
+    with pytest.raises(SlopeRejected) as error:
+        intercept(low, high, -35.0, -25.0)
+    assert REJECTION in str(error.value)
