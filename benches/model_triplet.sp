@@ -1,7 +1,10 @@
 gadmix model blocks: tails, triplet DC transfer and IF input
 * Bias, range control and tails are the real cells, so each tail carries what it carries
 * in the mixer. The collectors are held where the quad holds them, the IF rests on the IF
-* bias through the termination, and zero-volt sources read every tail.
+* bias through the termination, and zero-volt sources read every tail. The command sets
+* the DC offsets at which the differential IF input admittance is taken in each range.
+* Away from zero the pins draw a common-mode current too, which the floating source
+* does not carry, so the admittance is that of the pins' difference current.
 .param range_v={vdd}
 
 vcc vcc 0 {vdd}
@@ -36,18 +39,31 @@ vholdn vcn 0 {vdd-1.75}
 
 .control
 set filetype=binary
-save i(vcp) i(vcn) i(vec) i(vea) i(veb) i(vmp) v(ifp) v(ifn)
+save i(vcp) i(vcn) i(vec) i(vea) i(veb) i(vmp) i(vmn) v(ifp) v(ifn)
 op
 print i(vec) i(vea) i(veb) i(vcp) i(vcn) > tails_linear.txt
-ac lin 3 1.0g 1.1g
-let input_admittance = i(vmp)/(v(ifp) - v(ifn))
-wrdata input_linear.txt real(input_admittance) imag(input_admittance)
+foreach offset $offsets
+  alter vin dc = $offset
+  ac lin 1 1.05g 1.05g
+  let input_admittance = (i(vmp) - i(vmn))/(2*(v(ifp) - v(ifn)))
+  wrdata admittance_linear_{$offset}.txt real(input_admittance) imag(input_admittance)
+end
+alter vin dc = 0
 dc vin -0.4 0.4 2m
 write transfer_linear.raw
+
 alterparam range_v = 0
 reset
+save i(vcp) i(vcn) i(vec) i(vea) i(veb) i(vmp) i(vmn) v(ifp) v(ifn)
 op
 print i(vec) i(vea) i(veb) i(vcp) i(vcn) > tails_lowpower.txt
+foreach offset $offsets
+  alter vin dc = $offset
+  ac lin 1 1.05g 1.05g
+  let input_admittance = (i(vmp) - i(vmn))/(2*(v(ifp) - v(ifn)))
+  wrdata admittance_lowpower_{$offset}.txt real(input_admittance) imag(input_admittance)
+end
+alter vin dc = 0
 dc vin -0.4 0.4 2m
 write transfer_lowpower.raw
 .endc

@@ -1,8 +1,9 @@
 """Behavioural model of gadmix: block runs, parameter fits, and the model's own benches.
 
 The model bench runs at one corner: the blocks on transistors give the tails, the triplet's
-DC transfer, the IF input, the load and the LO drive; the parameters are fitted to those
-runs; the Verilog-A model then runs the two-tone benches' source, load and measurement.
+DC transfer and its two-tone products at 1 GHz, the IF input, the load and the LO drive; the
+parameters are fitted to those runs; the Verilog-A model then runs the two-tone benches'
+source, load and measurement.
 """
 
 import math
@@ -124,14 +125,140 @@ def fit_triplet(sweeps, tails, temperature_c, area_ratio):
     return parameters, rms
 
 
+# --- IF input and the triplet at 1 GHz
+
+def input_charge(vin, capacitance, rise, width):
+    """IF input charge whose capacitance is capacitance + rise tanh^2(vin / width)."""
+    vin = np.asarray(vin, dtype=float)
+    return capacitance * vin + rise * (vin - width * np.tanh(vin / width))
+
+
+def fit_input(offsets, admittances, frequency):
+    """Resistance and capacitance curve of the differential IF input from its admittance at DC offsets.
+
+    The capacitance is fitted as C + dC tanh^2(vin / w), which stays bounded for the large
+    inputs of the compression sweeps. The block runs show it rising away from rest (in the
+    linear range at tt, from 488 fF to 521 fF at 100 mV), and that rise adds IM3 against
+    the source. The conductance moves by under 0.2 % over the offsets, so its mean is taken.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if offsets.size < 5 or offsets.size != admittances.size:
+        raise MeasureError("the IF input needs its admittance at five or more offsets")
+    if not np.all(admittances.real > 0):
+        raise MeasureError("the IF input admittance has no positive conductance at every offset")
+    capacitance = admittances.imag / (2 * math.pi * frequency)
+    scale = float(np.max(np.abs(capacitance)))
+    if not np.all(capacitance > 0):
+        raise MeasureError("the IF input admittance is not capacitive at every offset")
+    span = float(np.max(np.abs(offsets)))
+
+    def residuals(values):
+        base, rise, width = values
+        return (base + rise * np.tanh(offsets / width) ** 2 - capacitance) / scale
+
+    at_rest = float(np.interp(0.0, offsets, capacitance))
+    result = least_squares(residuals, [at_rest, capacitance[-1] - at_rest, span],
+                           bounds=([0.0, -scale, 0.05 * span], [2 * scale, 2 * scale, 10 * span]),
+                           x_scale="jac")
+    if not result.success:
+        raise MeasureError(f"the IF capacitance fit did not converge: {result.message}")
+    base, rise, width = result.x
+    if not base + min(rise, 0.0) > 0:
+        raise MeasureError(f"the IF capacitance fit goes negative ({base:.3g} F, {rise:.3g} F)")
+    return ({"resistance": float(1.0 / np.mean(admittances.real)), "capacitance": base,
+             "rise": rise, "width": width},
+            float(np.max(np.abs(result.fun))))
+
+
+HARMONIC_SAMPLES = 512
+HARMONIC_TOLERANCE = 1e-13
+
+
+def periodic_input(network, amplitudes, frequencies, period,
+                   source_ohms=SOURCE_OHMS, samples=HARMONIC_SAMPLES):
+    """Periodic IF pin voltage of the model's triplet behind the floating source.
+
+    The period is sampled and solved by chord iteration, each step through the input's mean
+    linear admittance in the frequency domain. That avoids dense solves, which a shared
+    BLAS makes slow, and converges because the signal moves that admittance by far less
+    than it is. The triplet's own input current is in the fitted network.
+    """
+    time = np.arange(samples) * period / samples
+    source = sum(amplitude * np.sin(2 * math.pi * frequency * time)
+                 for amplitude, frequency in zip(amplitudes, frequencies))
+    omega = 2 * math.pi * np.fft.rfftfreq(samples, period / samples)
+    if samples % 2 == 0:
+        omega[-1] = 0.0
+
+    def derivative(values):
+        return np.fft.irfft(1j * omega * np.fft.rfft(values), samples)
+
+    conductance = 1.0 / source_ohms + 1.0 / network["resistance"]
+    vin = source * (1.0 / source_ohms) / conductance
+    for _ in range(200):
+        charge = input_charge(vin, network["capacitance"], network["rise"], network["width"])
+        residual = (source - vin) / source_ohms - vin / network["resistance"] - derivative(charge)
+        mean_capacitance = network["capacitance"] + network["rise"] * np.mean(np.tanh(vin / network["width"]) ** 2)
+        step = np.fft.irfft(np.fft.rfft(residual) / (conductance + 1j * omega * mean_capacitance), samples)
+        vin = vin + step
+        if np.max(np.abs(step)) < HARMONIC_TOLERANCE * max(np.max(np.abs(vin)), 1e-6):
+            return time, vin
+    raise MeasureError("the model's IF input did not settle to a periodic solution")
+
+
+def spectrum_lines(values, period, frequencies):
+    """Peak amplitude of each frequency in a sampled period."""
+    spectrum = np.fft.rfft(values) * 2 / len(values)
+    lines = {}
+    for frequency in frequencies:
+        index = frequency * period
+        if abs(index - round(index)) > 1e-6:
+            raise MeasureError(f"{frequency / 1e9:g} GHz is not a line of a {period * 1e9:g} ns period")
+        lines[frequency] = float(abs(spectrum[int(round(index))]))
+    return lines
+
+
+def collector_products(parameters, tails, network, open_circuit, frequencies=IF_HZ):
+    """Fundamental and IM3 of the model triplet's collector current, each as a peak amplitude,
+    for two tones of the given open-circuit peak behind the floating source."""
+    lower, upper = frequencies
+    period = 1.0 / math.gcd(int(round(lower)), int(round(upper)))
+    _, vin = periodic_input(network, (open_circuit, open_circuit), frequencies, period)
+    current = triplet_current(vin, parameters, tails)
+    lines = spectrum_lines(current, period, (lower, upper, 2 * lower - upper, 2 * upper - lower))
+    return np.array([lines[lower], lines[upper], lines[2 * lower - upper], lines[2 * upper - lower]])
+
+
+def im3_dbc(products):
+    """IM3 of each side under its own tone's fundamental, dB."""
+    products = np.asarray(products, dtype=float)
+    return 20 * np.log10(products[2:] / products[:2])
+
+
+def fit_rf_resistances(parameters, tails, network, measured, open_circuits):
+    """Emitter resistances that give the model triplet the measured collector IM3 at 1 GHz.
+
+    measured holds, for each open-circuit tone peak, the block's collector products as
+    collector_products gives them. Both resistances are scaled by one factor: the two test
+    levels cannot tell the centre pair's resistance from the outer pairs', so their ratio
+    stays that of the DC fit.
+    """
+    targets = [im3_dbc(products) for products in measured]
+    names = ("emitter_resistance_centre", "emitter_resistance_outer")
+
+    def residuals(values):
+        trial = dict(parameters, **{name: values[0] * parameters[name] for name in names})
+        return np.concatenate([im3_dbc(collector_products(trial, tails, network, level)) - target
+                               for level, target in zip(open_circuits, targets)])
+
+    result = least_squares(residuals, [1.0], bounds=([0.0], [20.0]), diff_step=1e-4)
+    if not result.success:
+        raise MeasureError(f"the 1 GHz emitter-resistance fit did not converge: {result.message}")
+    return {name: result.x[0] * parameters[name] for name in names}, float(np.max(np.abs(result.fun)))
+
+
 # --- load, input and LO
-
-def input_network(admittance, frequency):
-    """Termination resistance and capacitance of a differential input admittance."""
-    if not admittance.real > 0:
-        raise MeasureError(f"IF input admittance {admittance} has no positive conductance")
-    return 1.0 / admittance.real, max(admittance.imag, 0.0) / (2 * math.pi * frequency)
-
 
 def load_network(low_impedance, band_impedance, band_frequency,
                  external_ohms=LOAD_OHMS, external_farads=LOAD_FARADS_PER_SIDE):
@@ -209,7 +336,7 @@ class Runner:
     """Writes decks into the run folder and runs ngspice on them, one thread each."""
 
     def __init__(self, folder, root, header=None, netlist=None):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.root = Path(root)
         self.header = header
         self.netlist = netlist
@@ -326,12 +453,24 @@ def tails_of(values, path):
 ISOTHERMAL = ("alterparam npn13g2 selft = 0", "reset")
 
 
+ADMITTANCE_OFFSETS = tuple(round(0.0125 * step, 4) for step in range(-8, 9))
+ADMITTANCE_HZ = 1.05e9
+
+
+def offset_name(offset):
+    return f"{offset:g}"
+
+
 def triplet_run(runner, tag, control=()):
-    """Tails, DC transfer of both ranges and the quad's standing current from the triplet block."""
-    deck = runner.compose("benches/model_triplet.sp", tag, control=control)
-    runner.run(deck, ["tails_linear.txt", "tails_lowpower.txt", "input_linear.txt",
-                      "transfer_linear.raw", "transfer_lowpower.raw"])
-    tails, sweeps = {}, {}
+    """Tails, DC transfer of both ranges, the IF input admittance at DC offsets and the quad's
+    standing current from the triplet block."""
+    listed = " ".join(offset_name(offset) for offset in ADMITTANCE_OFFSETS)
+    deck = runner.compose("benches/model_triplet.sp", tag, control=(*control, f"set offsets = ( {listed} )"))
+    admittance_files = [f"admittance_{name}_{offset_name(offset)}.txt"
+                        for name in ("linear", "lowpower") for offset in ADMITTANCE_OFFSETS]
+    runner.run(deck, ["tails_linear.txt", "tails_lowpower.txt",
+                      "transfer_linear.raw", "transfer_lowpower.raw", *admittance_files])
+    tails, sweeps, admittances = {}, {}, {}
     quad_current = None
     for name in ("linear", "lowpower"):
         path = runner.folder / f"tails_{name}.txt"
@@ -340,9 +479,30 @@ def triplet_run(runner, tag, control=()):
             quad_current = collectors
         plot = read_plot(runner.folder / f"transfer_{name}.raw")
         sweeps[name] = (plot.scale, plot.vector("i(vcp)") - plot.vector("i(vcn)"))
+        values = []
+        for offset in ADMITTANCE_OFFSETS:
+            frequency, admittance = read_complex(runner.folder / f"admittance_{name}_{offset_name(offset)}.txt")
+            if abs(frequency[0] - ADMITTANCE_HZ) > 1.0:
+                raise MeasureError(f"admittance_{name}_{offset_name(offset)}.txt is at {frequency[0]:g} Hz")
+            values.append(admittance[0])
+        admittances[name] = np.array(values)
     if min(tails["linear"].values()) <= 0:
         raise MeasureError(f"a tail is off in the linear range: {tails['linear']}")
-    return tails, sweeps, quad_current
+    return tails, sweeps, admittances, quad_current
+
+
+def open_circuit_peak(level_dbm, source_ohms=SOURCE_OHMS):
+    """Open-circuit peak of one tone of the given available power, as the benches set vs1."""
+    return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def block_products(plot, start=WINDOW_START, length=WINDOW_LENGTH):
+    """Fundamentals and IM3 of the held collectors' differential current, as peak amplitudes."""
+    lower, upper = IF_HZ
+    frequencies = (lower, upper, 2 * lower - upper, 2 * upper - lower)
+    current = plot.vector("i(vcp)") - plot.vector("i(vcn)")
+    lines = tone_amplitudes(plot.scale, current, list(frequencies), start, length, label=str(plot.path))
+    return np.array([lines[frequency] for frequency in frequencies])
 
 
 def pair_skews(parameters, tails):
@@ -354,7 +514,7 @@ def pair_skews(parameters, tails):
 
 def skew_figures(runner, temperature_c, area_ratio):
     """Each pair's R_E I / V_T from the fit on isothermal sweeps, with the fitted parameters."""
-    tails, sweeps, _ = triplet_run(runner, "triplet_isothermal", ISOTHERMAL)
+    tails, sweeps, _, _ = triplet_run(runner, "triplet_isothermal", ISOTHERMAL)
     parameters, rms = fit_triplet(sweeps, tails, temperature_c, area_ratio)
     result = pair_skews(parameters, tails["linear"])
     result.update({
@@ -371,11 +531,33 @@ def skew_figures(runner, temperature_c, area_ratio):
 
 def block_parameters(runner, temperature_c, area_ratio):
     """Every model parameter, from the block runs at this corner."""
-    tails, sweeps, quad_current = triplet_run(runner, "triplet")
+    # The triplet's units are isothermal at 1 GHz (the thermal pole is near 32 MHz, and at rest
+    # every unit runs at the same current density), while a DC sweep heats the small outer
+    # units statically and so bends the curve with a term the signal never sees (review
+    # finding DC-2). Every triplet run for the fit therefore has self-heating off.
+    tails, sweeps, admittances, quad_current = triplet_run(runner, "triplet", ISOTHERMAL)
     parameters, rms = fit_triplet(sweeps, tails, temperature_c, area_ratio)
-    frequency, admittance = read_complex(runner.folder / "input_linear.txt")
-    middle = len(frequency) // 2
-    if_resistance, if_capacitance = input_network(admittance[middle], frequency[middle])
+    network = {}
+    input_spread = 0.0
+    for name in ("linear", "lowpower"):
+        network[name], spread = fit_input(ADMITTANCE_OFFSETS, admittances[name], ADMITTANCE_HZ)
+        input_spread = max(input_spread, spread)
+
+    # The third-order term at the test levels comes from the triplet's own 1 GHz products,
+    # behind the benches' source: a DC curve misses the core's dynamics at 1 GHz and the
+    # nonlinear input current against the source (review finding LS-5).
+    deck = runner.compose("benches/model_triplet_rf.sp", "triplet_rf",
+                          [f".param pin_dbm={LINEAR_LEVELS[0]:g}"],
+                          control=(*ISOTHERMAL, f"set pin_high = {LINEAR_LEVELS[1]:g}"))
+    runner.run(deck, ["triplet_rf_lo.raw", "triplet_rf_hi.raw"])
+    measured = [block_products(read_plot(runner.folder / name)) for name in ("triplet_rf_lo.raw", "triplet_rf_hi.raw")]
+    open_circuits = [open_circuit_peak(level) for level in LINEAR_LEVELS]
+    dc_resistances = {name: parameters[name] for name in ("emitter_resistance_centre", "emitter_resistance_outer")}
+    resistances, im3_residual = fit_rf_resistances(parameters, tails["linear"], network["linear"], measured, open_circuits)
+    parameters.update(resistances)
+    fundamental_error = max(abs(20 * math.log10(collector_products(parameters, tails["linear"], network["linear"], level)[side]
+                                                / products[side]))
+                            for level, products in zip(open_circuits, measured) for side in (0, 1))
 
     deck = runner.compose("benches/model_lo.sp", "lo", [f".param quad_current={quad_current:.6e}"])
     runner.run(deck, ["lo_drive.raw"])
@@ -396,14 +578,19 @@ def block_parameters(runner, temperature_c, area_ratio):
         "centre_tail": tails["linear"]["centre"],
         "outer_tail_a": tails["linear"]["outer_a"],
         "outer_tail_b": tails["linear"]["outer_b"],
-        "if_resistance": if_resistance,
-        "if_capacitance": if_capacitance,
+        **{f"if_{quantity}{suffix}": network[name][quantity]
+           for name, suffix in (("linear", ""), ("lowpower", "_lowpower"))
+           for quantity in ("resistance", "capacitance", "rise", "width")},
         "lo_resistance": lo_resistance,
         "lo_gain": lo_gain,
         "load_resistance": load_resistance,
         "load_pole": load_pole,
     })
     extra = {"fit_rms_pct": 100 * rms, "lo_base_amplitude_v": bases,
+             "input_fit_spread_pct": 100 * input_spread,
+             "dc_emitter_resistance_centre_ohm": dc_resistances["emitter_resistance_centre"],
+             "dc_emitter_resistance_outer_ohm": dc_resistances["emitter_resistance_outer"],
+             "rf_im3_residual_db": im3_residual, "rf_fundamental_error_db": fundamental_error,
              "outer_lowpower_pct": 100 * max(abs(tails["lowpower"]["outer_a"]), abs(tails["lowpower"]["outer_b"]))
              / min(tails["linear"]["outer_a"], tails["linear"]["outer_b"])}
     return parameters, extra
@@ -419,15 +606,11 @@ def model_card(parameters):
 
 def model_run(runner, tag, bench, preamble, outputs):
     """One model deck in a folder of its own, beside a copy of the model card and start-up file."""
-    folder = runner.folder / tag
-    folder.mkdir(exist_ok=True)
-    for name in ("model_dut.inc", ".spiceinit"):
-        (folder / name).write_text((runner.folder / name).read_text())
-    sub = Runner(folder, runner.root, runner.header, runner.netlist)
+    sub = sub_runner(runner, tag, ("model_dut.inc", ".spiceinit"))
     deck = sub.compose(bench, "model", preamble, kit=False)
     sub.run(deck, outputs)
     runner.times[tag] = sub.times["model"]
-    return folder
+    return sub.folder
 
 
 def model_twotone(runner, range_name, levels, tag):
@@ -474,13 +657,15 @@ def figures(arguments):
     if arguments.skew:
         return skew_figures(runner, float(temperature), arguments.area_ratio)
 
-    # The transistors' two-tone is by far the longest run, so it starts first.
-    transistors = None
+    # The transistors' two-tones are by far the longest runs. The linear one starts first and
+    # runs beside the block and model runs; the low-power one follows those, so that no more
+    # than two simulations run at a time.
+    transistors = {}
     if arguments.transistors:
         deck = runner.compose("benches/twotone_linear.sp", "transistor_twotone")
-        transistors = (deck, runner.start(deck))
+        transistors["linear"] = (runner, deck, runner.start(deck))
 
-    # The transistors' run is stopped when anything before its end fails.
+    # The transistors' runs are stopped when anything before their end fails.
     try:
         parameters, extra = block_parameters(runner, float(temperature), arguments.area_ratio)
         (folder / "model_dut.inc").write_text(model_card(parameters))
@@ -489,9 +674,10 @@ def figures(arguments):
         # prints; only a failed simulation stops the bench.
         low, high = model_twotone(runner, "linear", LINEAR_LEVELS, "twotone_linear")
         result = {}
-        model = rejected_or(lambda: intercept(low, high, *LINEAR_LEVELS), "model")
-        if model:
-            result.update({"oip3_linear_model_dbm": model["oip3_dbm"], "gain_linear_model_db": model["gain_db"]})
+        model = {"linear": rejected_or(lambda: intercept(low, high, *LINEAR_LEVELS), "model")}
+        if model["linear"]:
+            result.update({"oip3_linear_model_dbm": model["linear"]["oip3_dbm"],
+                           "gain_linear_model_db": model["linear"]["gain_db"]})
         result["im3_slope_low_side_model"], result["im3_slope_high_side_model"] = model_slopes(low, high)
 
         if arguments.compression:
@@ -503,28 +689,37 @@ def figures(arguments):
 
         if arguments.sweep:
             write_sweeps(runner, folder)
+
+        if arguments.sweep or arguments.transistors:
             low, high = model_twotone(runner, "lowpower", LOWPOWER_LEVELS, "twotone_lowpower")
-            lowpower = rejected_or(lambda: intercept(low, high, *LOWPOWER_LEVELS), "model, low-power range")
-            if lowpower:
-                result["oip3_lowpower_model_dbm"] = lowpower["oip3_dbm"]
-                result["gain_lowpower_model_db"] = lowpower["gain_db"]
+            model["lowpower"] = rejected_or(lambda: intercept(low, high, *LOWPOWER_LEVELS),
+                                            "model, low-power range")
+            if model["lowpower"]:
+                result["oip3_lowpower_model_dbm"] = model["lowpower"]["oip3_dbm"]
+                result["gain_lowpower_model_db"] = model["lowpower"]["gain_db"]
+
+        if arguments.transistors:
+            sub = sub_runner(runner, "transistor_lowpower", (".spiceinit",))
+            deck = sub.compose("benches/twotone_lowpower.sp", "transistor_twotone")
+            transistors["lowpower"] = (sub, deck, sub.start(deck))
 
     except BaseException:
-        if transistors:
-            transistors[1][0].kill()
+        for _, _, started in transistors.values():
+            started[0].kill()
         raise
 
-    if transistors:
-        deck, started = transistors
-        runner.finish(deck, started, ["twotone_lo.raw", "twotone_hi.raw"])
-        products = [measure_products(read_plot(folder / name), LO_HZ, *IF_HZ)
-                    for name in ("twotone_lo.raw", "twotone_hi.raw")]
-        measured = rejected_or(lambda: intercept(*products, *LINEAR_LEVELS), "transistors")
+    for name, (owner, deck, started) in transistors.items():
+        owner.finish(deck, started, ["twotone_lo.raw", "twotone_hi.raw"])
+        runner.times[f"transistor_{name}"] = owner.times[deck.stem]
+        products = [measure_products(read_plot(owner.folder / raw), LO_HZ, *IF_HZ)
+                    for raw in ("twotone_lo.raw", "twotone_hi.raw")]
+        levels = LINEAR_LEVELS if name == "linear" else LOWPOWER_LEVELS
+        measured = rejected_or(lambda: intercept(*products, *levels), f"transistors, {name} range")
         if measured:
-            result["oip3_linear_transistor_dbm"] = measured["oip3_dbm"]
-            result["gain_linear_transistor_db"] = measured["gain_db"]
-        if measured and model:
-            result["oip3_linear_error_db"] = abs(model["oip3_dbm"] - measured["oip3_dbm"])
+            result[f"oip3_{name}_transistor_dbm"] = measured["oip3_dbm"]
+            result[f"gain_{name}_transistor_db"] = measured["gain_db"]
+        if measured and model.get(name):
+            result.update(agreement(name, model[name], measured))
 
     result.update(printed_parameters(parameters))
     result.update(extra)
@@ -533,6 +728,23 @@ def figures(arguments):
         for name, seconds in runner.times.items():
             handle.write(f"{name},{seconds:.1f}\n")
     return result
+
+
+def agreement(name, model, measured):
+    """The model's OIP3 error against the transistors, and its split into gain and IIP3."""
+    gain = model["gain_db"] - measured["gain_db"]
+    oip3 = model["oip3_dbm"] - measured["oip3_dbm"]
+    return {f"oip3_{name}_error_db": abs(oip3), f"oip3_{name}_offset_db": oip3,
+            f"gain_{name}_offset_db": gain, f"iip3_{name}_offset_db": oip3 - gain}
+
+
+def sub_runner(runner, tag, copied):
+    """A runner in a folder of its own under the run folder, with copies of the named files."""
+    folder = runner.folder / tag
+    folder.mkdir(exist_ok=True)
+    for name in copied:
+        (folder / name).write_text((runner.folder / name).read_text())
+    return Runner(folder, runner.root, runner.header, runner.netlist)
 
 
 def rejected_or(function, who):
@@ -563,6 +775,12 @@ def printed_parameters(parameters):
         "emitter_resistance_outer_ohm": parameters["emitter_resistance_outer"],
         "if_resistance_ohm": parameters["if_resistance"],
         "if_capacitance_ff": 1e15 * parameters["if_capacitance"],
+        "if_rise_ff": 1e15 * parameters["if_rise"],
+        "if_width_mv": 1e3 * parameters["if_width"],
+        "if_resistance_lowpower_ohm": parameters["if_resistance_lowpower"],
+        "if_capacitance_lowpower_ff": 1e15 * parameters["if_capacitance_lowpower"],
+        "if_rise_lowpower_ff": 1e15 * parameters["if_rise_lowpower"],
+        "if_width_lowpower_mv": 1e3 * parameters["if_width_lowpower"],
         "lo_resistance_ohm": parameters["lo_resistance"],
         "lo_gain": parameters["lo_gain"],
         "load_resistance_ohm": parameters["load_resistance"],

@@ -23,9 +23,15 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
     parameter real emitter_resistance_centre = 8 from [0:inf);
     parameter real emitter_resistance_outer = 12 from [0:inf);
 
-    // IF input: termination and base loading
+    // IF input of each range: resistance, and a capacitance that rises by if_rise over if_width
     parameter real if_resistance = 100 from (0:inf);
     parameter real if_capacitance = 0 from [0:inf);
+    parameter real if_rise = 0;
+    parameter real if_width = 0.1 from (0:inf);
+    parameter real if_resistance_lowpower = 100 from (0:inf);
+    parameter real if_capacitance_lowpower = 0 from [0:inf);
+    parameter real if_rise_lowpower = 0;
+    parameter real if_width_lowpower = 0.1 from (0:inf);
 
     // LO: input termination and voltage gain to the quad bases
     parameter real lo_resistance = 100 from (0:inf);
@@ -40,6 +46,7 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
 
     real vin, outer_on, tail_c, tail_a, tail_b;
     real share_c, share_a, share_b, idiff, itotal, lo, load_capacitance;
+    real charge_linear, charge_lowpower;
 
     analog begin
         vin = V(IFP, IFN);
@@ -74,8 +81,14 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
         I(OUTP, GND) <+ load_capacitance * ddt(V(OUTP, GND));
         I(OUTN, GND) <+ load_capacitance * ddt(V(OUTN, GND));
 
-        // input terminations, with a weak common-mode path for floating sources
-        I(IFP, IFN) <+ vin / if_resistance + if_capacitance * ddt(vin);
+        // IF input of each range, blended by the range pin as the outer tails are
+        charge_linear = if_capacitance * vin + if_rise * (vin - if_width * tanh(vin / if_width));
+        charge_lowpower = if_capacitance_lowpower * vin
+            + if_rise_lowpower * (vin - if_width_lowpower * tanh(vin / if_width_lowpower));
+        I(IFP, IFN) <+ vin * (outer_on / if_resistance + (1 - outer_on) / if_resistance_lowpower)
+            + ddt(outer_on * charge_linear + (1 - outer_on) * charge_lowpower);
+
+        // LO termination, with a weak common-mode path for floating sources
         I(LOP, LON) <+ V(LOP, LON) / lo_resistance;
         I(IFP, GND) <+ 1e-6 * V(IFP, GND);
         I(IFN, GND) <+ 1e-6 * V(IFN, GND);

@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 
 from gadmix_measure.common import MeasureError, thermal_voltage
-from gadmix_measure.model import (FITTED, ISOTHERMAL, Runner, compression_point, corner_lines, fit_triplet,
-                                  input_network, lo_network, load_network, pair_skews, pair_states,
-                                  read_complex, read_values, tone_amplitude, triplet_current)
+from gadmix_measure.model import (FITTED, ISOTHERMAL, Runner, agreement, block_products, collector_products,
+                                  compression_point, corner_lines, fit_input, fit_rf_resistances, fit_triplet,
+                                  im3_dbc, input_charge, lo_network, load_network, open_circuit_peak, pair_skews,
+                                  pair_states, periodic_input, read_complex, read_values, tone_amplitude,
+                                  triplet_current)
 from gadmix_measure.raw import Plot
 
 VT = thermal_voltage(27.0)
@@ -84,14 +86,92 @@ def test_fit_refuses_a_curve_that_is_no_triplet():
         fit_triplet(sweeps, tails, 27.0, 28.0)
 
 
-def test_input_network_of_a_known_admittance():
-    frequency = 1.05e9
-    admittance = 1 / 100.0 + 2j * math.pi * frequency * 0.5e-12
-    resistance, capacitance = input_network(admittance, frequency)
-    assert resistance == pytest.approx(100.0)
-    assert capacitance == pytest.approx(0.5e-12)
+def test_input_fit_recovers_a_known_capacitance_curve():
+    offsets = np.linspace(-0.1, 0.1, 17)
+    capacitance = 488e-15 + 140e-15 * np.tanh(offsets / 0.19) ** 2
+    admittances = 1 / 100.1 + 2j * math.pi * 1.05e9 * capacitance
+    network, spread = fit_input(offsets, admittances, 1.05e9)
+    assert spread < 1e-6
+    assert network["resistance"] == pytest.approx(100.1)
+    assert network["capacitance"] == pytest.approx(488e-15, rel=1e-4)
+    # rise and width trade against each other over a span short of the width, but the
+    # curvature at rest is pinned
+    assert network["rise"] / network["width"] ** 2 == pytest.approx(140e-15 / 0.19 ** 2, rel=1e-3)
+
+
+def test_input_fit_refuses_bad_admittances():
+    offsets = np.linspace(-0.1, 0.1, 17)
     with pytest.raises(MeasureError):
-        input_network(-0.01 + 0j, frequency)
+        fit_input(offsets, np.full(17, -0.01 + 3e-3j), 1.05e9)
+    with pytest.raises(MeasureError):
+        fit_input(offsets, np.full(17, 0.01 - 3e-3j), 1.05e9)
+    with pytest.raises(MeasureError):
+        fit_input(offsets[:3], np.full(3, 0.01 + 3e-3j), 1.05e9)
+
+
+def test_input_charge_is_the_integral_of_its_capacitance():
+    vin = np.linspace(-0.3, 0.3, 6001)
+    charge = input_charge(vin, 488e-15, 140e-15, 0.19)
+    capacitance = np.gradient(charge, vin)
+    assert np.allclose(capacitance[1:-1], (488e-15 + 140e-15 * np.tanh(vin / 0.19) ** 2)[1:-1], rtol=1e-5)
+
+
+PARAMETERS = {"thermal_voltage": VT, "offset_centre": 0.0, "offset_outer_a": VT * math.log(11),
+              "offset_outer_b": -VT * math.log(11), "emitter_resistance_centre": 3.5,
+              "emitter_resistance_outer": 4.5, "alpha": 0.995}
+RESISTIVE = {"resistance": 100.0, "capacitance": 0.0, "rise": 0.0, "width": 0.1}
+CAPACITIVE = {"resistance": 100.0, "capacitance": 490e-15, "rise": 140e-15, "width": 0.19}
+
+
+def test_periodic_input_of_a_linear_network():
+    network = dict(CAPACITIVE, rise=0.0)
+    time, vin = periodic_input(network, (0.02, 0.01), (1.0e9, 1.1e9), 10e-9)
+    expected = 0.0
+    for amplitude, frequency in ((0.02, 1.0e9), (0.01, 1.1e9)):
+        admittance = 1 / 100.0 + 2j * math.pi * frequency * 490e-15
+        ratio = (1 / admittance) / (100.0 + 1 / admittance)
+        expected = expected + amplitude * np.imag(ratio * np.exp(2j * math.pi * frequency * time))
+    assert np.allclose(vin, expected, atol=1e-12)
+
+
+def test_collector_products_of_a_resistive_input_match_the_triplet_curve():
+    open_circuit = open_circuit_peak(-25.0)
+    products = collector_products(PARAMETERS, TAILS, RESISTIVE, open_circuit)
+    time = np.arange(4096) * 10e-9 / 4096
+    vin = 0.5 * open_circuit * (np.sin(2 * math.pi * 1.0e9 * time) + np.sin(2 * math.pi * 1.1e9 * time))
+    spectrum = np.abs(np.fft.rfft(triplet_current(vin, PARAMETERS, TAILS))) * 2 / time.size
+    assert products == pytest.approx(spectrum[[10, 11, 9, 12]], rel=1e-6)
+    assert np.all(im3_dbc(products) < -30)
+
+
+def test_rf_fit_recovers_the_emitter_resistances_scale():
+    levels = [open_circuit_peak(level) for level in (-35.0, -25.0)]
+    measured = [collector_products(PARAMETERS, TAILS, CAPACITIVE, level) for level in levels]
+    start = dict(PARAMETERS, emitter_resistance_centre=2.8, emitter_resistance_outer=3.6)
+    fitted, residual = fit_rf_resistances(start, TAILS, CAPACITIVE, measured, levels)
+    assert residual < 1e-3
+    assert fitted["emitter_resistance_centre"] == pytest.approx(3.5, rel=1e-3)
+    assert fitted["emitter_resistance_outer"] == pytest.approx(4.5, rel=1e-3)
+
+
+def test_open_circuit_peak_matches_the_benches():
+    assert open_circuit_peak(-35.0) == pytest.approx(math.sqrt(8 * 100 * 1e-3 * 10 ** -3.5))
+
+
+def test_block_products_of_known_tones(tmp_path):
+    time = np.arange(0.0, 12.5e-9, 1e-12)
+    lines = {1.0e9: 2e-3, 1.1e9: 1.9e-3, 0.9e9: 3e-6, 1.2e9: 2e-6}
+    current = sum(amplitude * np.cos(2 * math.pi * frequency * time) for frequency, amplitude in lines.items())
+    plot = Plot(tmp_path / "rf.raw", "t", "Transient Analysis", ["time", "i(vcp)", "i(vcn)"],
+                ["time", "current", "current"], np.vstack([time, 0.01 + current / 2, 0.01 - current / 2]))
+    assert block_products(plot) == pytest.approx([2e-3, 1.9e-3, 3e-6, 2e-6], rel=1e-3)
+
+
+def test_agreement_splits_the_error():
+    split = agreement("linear", {"oip3_dbm": 7.0, "gain_db": 7.5}, {"oip3_dbm": 7.9, "gain_db": 8.0})
+    assert split["oip3_linear_error_db"] == pytest.approx(0.9)
+    assert split["gain_linear_offset_db"] == pytest.approx(-0.5)
+    assert split["iip3_linear_offset_db"] == pytest.approx(-0.4)
 
 
 def transimpedance(load_resistance, load_pole, frequency):
