@@ -1,9 +1,10 @@
 gadmix model blocks: LO drive at the quad bases
 * The LO buffer drives the quad, whose emitters carry the triplet's resting collector
-* current (quad_current a side, passed in by the command). The LO is the benches' own source.
+* current (quad_current a side). The command passes that in and sets range_v. The LO is
+* the benches' own source.
 
 vcc vcc 0 {vdd}
-vrange range 0 {vdd}
+vrange range 0 {range_v}
 xbias vcc rc ioa iob ro vbn ifb lob 0 bias
 xrange vcc range vbn vls ioa iob ro rob ea eb 0 range_ctl
 

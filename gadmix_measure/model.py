@@ -19,7 +19,7 @@ from scipy.optimize import least_squares
 
 from .common import MeasureError, main_guard, parser, run_folder, thermal_voltage
 from .raw import read_plot
-from .spectrum import tone_amplitudes, tone_powers
+from .spectrum import output_bins, tone_amplitudes, tone_powers
 from .twotone import SlopeRejected, intercept, measure_products
 
 LO_HZ = 13e9
@@ -258,6 +258,59 @@ def fit_rf_resistances(parameters, tails, network, measured, open_circuits):
     return {name: result.x[0] * parameters[name] for name in names}, float(np.max(np.abs(result.fun)))
 
 
+def quad_cubic(plot, if_current, lo=LO_HZ, frequencies=IF_HZ, start=WINDOW_START, length=WINDOW_LENGTH):
+    """Third-order coefficient (A^-2, positive when it expands) of the quad's own transfer of
+    its emitter current, from its output products for two injected tones of peak if_current.
+
+    Each IM3 product is referred to its tone with the phases of both tones taken out, and
+    only its part in phase with the tones is kept: that is the part a memoryless cubic
+    gives. At tt its quadrature part moves the mixer's IM3 by about 0.15 dB.
+    """
+    lower, upper = frequencies
+    bins = output_bins(plot, [lo + lower, lo + upper, lo + 2 * lower - upper, lo + 2 * upper - lower],
+                       start, length)
+    first, second, product_lower, product_upper = bins.values()
+    ratios = (product_lower / first * (second / first) * abs(first / second),
+              product_upper / second * (first / second) * abs(second / first))
+    in_phase = float(np.mean([ratio.real for ratio in ratios]))
+    return 4.0 / 3.0 * in_phase / if_current ** 2, [complex(ratio) for ratio in ratios]
+
+
+def model_conversion(parameters, temperature_c, frequency):
+    """Output peak of the model's quad and load for a unit peak of differential IF current,
+    at the output frequency, with the quad's cubic and conversion factors left out."""
+    pins = LO_AVAILABLE_V * parameters["lo_resistance"] / (SOURCE_OHMS + parameters["lo_resistance"])
+    phase = 2 * math.pi * np.arange(1024) / 1024
+    commutation = np.tanh(parameters["lo_gain"] * pins * np.sin(phase) / (2 * thermal_voltage(temperature_c)))
+    fundamental = abs(np.fft.rfft(commutation)[1]) * 2 / phase.size
+    resistance = parameters["load_resistance"]
+    capacitance = 1 / (2 * math.pi * parameters["load_pole"] * resistance)
+    admittance = (1 / (2 * resistance) + 1 / LOAD_OHMS
+                  + 2j * math.pi * frequency * (capacitance / 2 + LOAD_FARADS_PER_SIDE / 2))
+    return fundamental / 4 / abs(admittance)
+
+
+def quad_gain(plot, tones, conversion, cubic=0.0, lo=LO_HZ, frequencies=IF_HZ, start=WINDOW_START,
+              length=WINDOW_LENGTH):
+    """The quad's conversion of injected tones against the model's, as a factor.
+
+    tones holds each injected tone's peak (zero for a tone left out), and conversion maps
+    each output frequency to the model's output for a unit IF peak. The cubic's share of
+    the fundamentals is taken out first.
+    """
+    present = [(tone, frequency) for tone, frequency in zip(tones, frequencies) if tone > 0]
+    if not present:
+        raise MeasureError("the quad's conversion needs at least one injected tone")
+    bins = output_bins(plot, [lo + frequency for _, frequency in present], start, length)
+    squared = sum(tone ** 2 for tone in tones)
+    factors = []
+    for tone, frequency in present:
+        # y = x + k x^3 lifts a tone by 3/4 k (its own square + twice every other's)
+        lifted = tone * (1 + cubic * 0.75 * (2 * squared - tone ** 2))
+        factors.append(abs(bins[lo + frequency]) / (lifted * conversion[lo + frequency]))
+    return float(np.mean(factors))
+
+
 # --- load, input and LO
 
 def load_network(low_impedance, band_impedance, band_frequency,
@@ -491,6 +544,18 @@ def triplet_run(runner, tag, control=()):
     return tails, sweeps, admittances, quad_current
 
 
+QUAD_GAIN_START = 2e-9
+QUAD_GAIN_LENGTH = 1e-9
+
+
+def quad_run(runner, tag, range_v, tones, stop):
+    deck = runner.compose("benches/model_quad_rf.sp", tag,
+                          [f".param range_v={range_v} tone_lower={tones[0]:.6e} tone_upper={tones[1]:.6e}"],
+                          control=(f"set stop = {stop}",))
+    runner.run(deck, ["quad_rf.raw"])
+    return read_plot(runner.folder / "quad_rf.raw")
+
+
 def open_circuit_peak(level_dbm, source_ohms=SOURCE_OHMS):
     """Open-circuit peak of one tone of the given available power, as the benches set vs1."""
     return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (level_dbm / 10))
@@ -547,7 +612,7 @@ def block_parameters(runner, temperature_c, area_ratio):
     # behind the benches' source: a DC curve misses the core's dynamics at 1 GHz and the
     # nonlinear input current against the source (review finding LS-5).
     deck = runner.compose("benches/model_triplet_rf.sp", "triplet_rf",
-                          [f".param pin_dbm={LINEAR_LEVELS[0]:g}"],
+                          [".param range_v={vdd}", f".param pin_dbm={LINEAR_LEVELS[0]:g}"],
                           control=(*ISOTHERMAL, f"set pin_high = {LINEAR_LEVELS[1]:g}"))
     runner.run(deck, ["triplet_rf_lo.raw", "triplet_rf_hi.raw"])
     measured = [block_products(read_plot(runner.folder / name)) for name in ("triplet_rf_lo.raw", "triplet_rf_hi.raw")]
@@ -559,7 +624,7 @@ def block_parameters(runner, temperature_c, area_ratio):
                                                 / products[side]))
                             for level, products in zip(open_circuits, measured) for side in (0, 1))
 
-    deck = runner.compose("benches/model_lo.sp", "lo", [f".param quad_current={quad_current:.6e}"])
+    deck = runner.compose("benches/model_lo.sp", "lo", [f".param range_v={{vdd}} quad_current={quad_current:.6e}"])
     runner.run(deck, ["lo_drive.raw"])
     lo_plot = read_plot(runner.folder / "lo_drive.raw")
     pins = tone_amplitude(lo_plot, "v(lop)", "v(lon)", LO_HZ, 2e-9, 1e-9)
@@ -573,6 +638,24 @@ def block_parameters(runner, temperature_c, area_ratio):
     band_frequency, band = read_complex(runner.folder / "load_band.txt")
     load_resistance, load_pole = load_network(low[0], np.mean(np.abs(band)), float(np.mean(band_frequency)))
     lo_resistance, lo_gain = lo_network(pins, bases)
+    parameters.update({"lo_resistance": lo_resistance, "lo_gain": lo_gain,
+                       "load_resistance": load_resistance, "load_pole": load_pole})
+
+    # The quad adds IM3 of its own, which the held collectors above do not see, and its
+    # conversion differs between the ranges (by 1.4 dB at tt), which the linear-range LO and
+    # load runs do not see. Both come from the quad with the triplet quiet and tones
+    # injected at the collectors: two of the size the triplet gave at the upper linear test
+    # level, then in the low-power range one of the size it gave at the lower.
+    conversion = {LO_HZ + frequency: model_conversion(parameters, temperature_c, LO_HZ + frequency)
+                  for frequency in IF_HZ}
+    if_current = float(np.mean(measured[1][:2]))
+    plot = quad_run(runner, "quad_rf", "{vdd}", (if_current, if_current), "12n")
+    parameters["quad_cubic"], quad_ratios = quad_cubic(plot, if_current)
+    parameters["quad_gain"] = quad_gain(plot, (if_current, if_current), conversion, parameters["quad_cubic"])
+    small = float(np.mean(measured[0][:2]))
+    plot = quad_run(runner, "quad_gain_lowpower", "0", (small, 0.0), "3n")
+    parameters["quad_gain_lowpower"] = quad_gain(plot, (small, 0.0), conversion, parameters["quad_cubic"],
+                                                 start=QUAD_GAIN_START, length=QUAD_GAIN_LENGTH)
 
     parameters.update({
         "centre_tail": tails["linear"]["centre"],
@@ -581,16 +664,14 @@ def block_parameters(runner, temperature_c, area_ratio):
         **{f"if_{quantity}{suffix}": network[name][quantity]
            for name, suffix in (("linear", ""), ("lowpower", "_lowpower"))
            for quantity in ("resistance", "capacitance", "rise", "width")},
-        "lo_resistance": lo_resistance,
-        "lo_gain": lo_gain,
-        "load_resistance": load_resistance,
-        "load_pole": load_pole,
     })
     extra = {"fit_rms_pct": 100 * rms, "lo_base_amplitude_v": bases,
              "input_fit_spread_pct": 100 * input_spread,
              "dc_emitter_resistance_centre_ohm": dc_resistances["emitter_resistance_centre"],
              "dc_emitter_resistance_outer_ohm": dc_resistances["emitter_resistance_outer"],
              "rf_im3_residual_db": im3_residual, "rf_fundamental_error_db": fundamental_error,
+             "quad_im3_dbc": 20 * math.log10(max(abs(ratio) for ratio in quad_ratios)),
+             "quad_im3_phase_deg": math.degrees(float(np.mean([np.angle(ratio) for ratio in quad_ratios]))),
              "outer_lowpower_pct": 100 * max(abs(tails["lowpower"]["outer_a"]), abs(tails["lowpower"]["outer_b"]))
              / min(tails["linear"]["outer_a"], tails["linear"]["outer_b"])}
     return parameters, extra
@@ -657,13 +738,13 @@ def figures(arguments):
     if arguments.skew:
         return skew_figures(runner, float(temperature), arguments.area_ratio)
 
-    # The transistors' two-tones are by far the longest runs. The linear one starts first and
-    # runs beside the block and model runs; the low-power one follows those, so that no more
-    # than two simulations run at a time.
+    # The transistors' two-tones are by far the longest runs. The first starts at once and runs
+    # beside the block and model runs; a second follows those, so that no more than two
+    # simulations run at a time.
+    ranges = list(dict.fromkeys(arguments.transistors or ()))
     transistors = {}
-    if arguments.transistors:
-        deck = runner.compose("benches/twotone_linear.sp", "transistor_twotone")
-        transistors["linear"] = (runner, deck, runner.start(deck))
+    if ranges:
+        transistors[ranges[0]] = transistor_run(runner, ranges[0])
 
     # The transistors' runs are stopped when anything before their end fails.
     try:
@@ -690,7 +771,7 @@ def figures(arguments):
         if arguments.sweep:
             write_sweeps(runner, folder)
 
-        if arguments.sweep or arguments.transistors:
+        if arguments.sweep or "lowpower" in ranges:
             low, high = model_twotone(runner, "lowpower", LOWPOWER_LEVELS, "twotone_lowpower")
             model["lowpower"] = rejected_or(lambda: intercept(low, high, *LOWPOWER_LEVELS),
                                             "model, low-power range")
@@ -698,10 +779,8 @@ def figures(arguments):
                 result["oip3_lowpower_model_dbm"] = model["lowpower"]["oip3_dbm"]
                 result["gain_lowpower_model_db"] = model["lowpower"]["gain_db"]
 
-        if arguments.transistors:
-            sub = sub_runner(runner, "transistor_lowpower", (".spiceinit",))
-            deck = sub.compose("benches/twotone_lowpower.sp", "transistor_twotone")
-            transistors["lowpower"] = (sub, deck, sub.start(deck))
+        for name in ranges[1:]:
+            transistors[name] = transistor_run(runner, name)
 
     except BaseException:
         for _, _, started in transistors.values():
@@ -710,7 +789,7 @@ def figures(arguments):
 
     for name, (owner, deck, started) in transistors.items():
         owner.finish(deck, started, ["twotone_lo.raw", "twotone_hi.raw"])
-        runner.times[f"transistor_{name}"] = owner.times[deck.stem]
+        runner.times[f"transistor_{name}"] = owner.times.pop(deck.stem)
         products = [measure_products(read_plot(owner.folder / raw), LO_HZ, *IF_HZ)
                     for raw in ("twotone_lo.raw", "twotone_hi.raw")]
         levels = LINEAR_LEVELS if name == "linear" else LOWPOWER_LEVELS
@@ -728,6 +807,13 @@ def figures(arguments):
         for name, seconds in runner.times.items():
             handle.write(f"{name},{seconds:.1f}\n")
     return result
+
+
+def transistor_run(runner, name):
+    """Start the transistors' two-tone of one range in a folder of its own."""
+    sub = sub_runner(runner, f"transistor_{name}", (".spiceinit",))
+    deck = sub.compose(f"benches/twotone_{name}.sp", "transistor_twotone")
+    return sub, deck, sub.start(deck)
 
 
 def agreement(name, model, measured):
@@ -785,6 +871,9 @@ def printed_parameters(parameters):
         "lo_gain": parameters["lo_gain"],
         "load_resistance_ohm": parameters["load_resistance"],
         "load_pole_ghz": 1e-9 * parameters["load_pole"],
+        "quad_cubic_per_a2": parameters["quad_cubic"],
+        "quad_gain": parameters["quad_gain"],
+        "quad_gain_lowpower": parameters["quad_gain_lowpower"],
     }
 
 
@@ -827,8 +916,9 @@ def main():
                          help="outer pairs' emitter-area ratio A, the fit's starting offset VT ln A")
     command.add_argument("--skew", action="store_true",
                          help="only fit the triplet's isothermal sweeps and print each pair's R_E I / V_T")
-    command.add_argument("--transistors", action="store_true",
-                         help="also run the transistors' linear two-tone and print the model's error")
+    command.add_argument("--transistors", nargs="+", choices=("linear", "lowpower"), metavar="RANGE",
+                         help="also run the transistors' two-tone in these ranges (linear, lowpower) "
+                              "and print the model's error in each")
     command.add_argument("--compression", action="store_true", help="print both ranges' P1dB")
     command.add_argument("--sweep", action="store_true",
                          help="write OIP3 against level and compression in both ranges as CSV files")

@@ -33,6 +33,12 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
     parameter real if_rise_lowpower = 0;
     parameter real if_width_lowpower = 0.1 from (0:inf);
 
+    // quad: conversion factor of each range and third-order term of its own transfer
+    // of the triplet's current, 1/A^2
+    parameter real quad_gain = 1 from (0:inf);
+    parameter real quad_gain_lowpower = 1 from (0:inf);
+    parameter real quad_cubic = 0;
+
     // LO: input termination and voltage gain to the quad bases
     parameter real lo_resistance = 100 from (0:inf);
     parameter real lo_gain = 1 from (0:inf);
@@ -70,6 +76,8 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
         itotal = alpha * (tail_c + tail_a + tail_b);
 
         // quad commutation by the LO at its bases
+        idiff = idiff * (1 + quad_cubic * idiff * idiff)
+            * (outer_on * quad_gain + (1 - outer_on) * quad_gain_lowpower);
         lo = tanh(lo_gain * V(LOP, LON) / (2 * $vt));
         I(OUTP, GND) <+ 0.5 * (itotal + idiff * lo);
         I(OUTN, GND) <+ 0.5 * (itotal - idiff * lo);

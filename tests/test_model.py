@@ -6,7 +6,8 @@ import pytest
 from gadmix_measure.common import MeasureError, thermal_voltage
 from gadmix_measure.model import (FITTED, ISOTHERMAL, Runner, agreement, block_products, collector_products,
                                   compression_point, corner_lines, fit_input, fit_rf_resistances, fit_triplet,
-                                  im3_dbc, input_charge, lo_network, load_network, open_circuit_peak, pair_skews,
+                                  im3_dbc, input_charge, lo_network, load_network, model_conversion, open_circuit_peak,
+                                  pair_skews, quad_cubic, quad_gain,
                                   pair_states, periodic_input, read_complex, read_values, tone_amplitude,
                                   triplet_current)
 from gadmix_measure.raw import Plot
@@ -165,6 +166,58 @@ def test_block_products_of_known_tones(tmp_path):
     plot = Plot(tmp_path / "rf.raw", "t", "Transient Analysis", ["time", "i(vcp)", "i(vcn)"],
                 ["time", "current", "current"], np.vstack([time, 0.01 + current / 2, 0.01 - current / 2]))
     assert block_products(plot) == pytest.approx([2e-3, 1.9e-3, 3e-6, 2e-6], rel=1e-3)
+
+
+def mixer_output(tmp_path, if_current, cubic, quadrature=0.0):
+    """A quad output for two injected tones through y = x + cubic x^3 (plus a cubic in
+    quadrature at the products), upper sideband of a 13 GHz LO, with arbitrary tone phases."""
+    time = np.arange(0.0, 12.5e-9, 0.5e-12)
+    phases = (0.7, -1.9)
+    x_lower = if_current * np.cos(2 * math.pi * 1.0e9 * time + phases[0])
+    x_upper = if_current * np.cos(2 * math.pi * 1.1e9 * time + phases[1])
+    x = x_lower + x_upper
+    # quadrature part: the same products shifted by a quarter cycle
+    shifted = {}
+    for name, (first, second, frequency) in {"lower": (0, 1, 0.9e9), "upper": (1, 0, 1.2e9)}.items():
+        phase = 2 * phases[first] - phases[second]
+        shifted[name] = 0.75 * quadrature * if_current ** 3 * np.cos(2 * math.pi * frequency * time + phase + math.pi / 2)
+    y = x + cubic * x ** 3 + shifted["lower"] + shifted["upper"]
+    output = 0.5 * y * np.cos(2 * math.pi * 13e9 * time + 0.3)
+    return Plot(tmp_path / "quad.raw", "t", "Transient Analysis", ["time", "v(outp)", "v(outn)"],
+                ["time", "voltage", "voltage"], np.vstack([time, output / 2, -output / 2]))
+
+
+def test_quad_cubic_of_a_known_transfer(tmp_path):
+    for cubic in (50.0, -80.0):
+        fitted, ratios = quad_cubic(mixer_output(tmp_path, 3.6e-3, cubic), 3.6e-3)
+        assert fitted == pytest.approx(cubic, rel=0.01)
+        assert all(abs(np.angle(ratio * np.sign(cubic))) < 0.01 for ratio in ratios)
+
+
+def test_quad_cubic_keeps_the_in_phase_part(tmp_path):
+    fitted, ratios = quad_cubic(mixer_output(tmp_path, 3.6e-3, 40.0, quadrature=60.0), 3.6e-3)
+    assert fitted == pytest.approx(40.0, rel=0.02)
+    assert all(abs(ratio) == pytest.approx(0.75 * math.hypot(40.0, 60.0) * 3.6e-3 ** 2, rel=0.02)
+               for ratio in ratios)
+
+
+def test_quad_gain_of_a_known_conversion(tmp_path):
+    plot = mixer_output(tmp_path, 3.6e-3, 50.0)
+    conversion = {14.0e9: 0.2, 14.1e9: 0.2}
+    assert quad_gain(plot, (3.6e-3, 3.6e-3), conversion, 50.0) == pytest.approx(1.25, rel=1e-3)
+    # leaving the cubic out reads its lift of the fundamentals as conversion
+    assert quad_gain(plot, (3.6e-3, 3.6e-3), conversion) == pytest.approx(1.25 * (1 + 2.25 * 50.0 * 3.6e-3 ** 2),
+                                                                          rel=1e-3)
+    with pytest.raises(MeasureError):
+        quad_gain(plot, (0.0, 0.0), conversion)
+
+
+def test_model_conversion_of_a_hard_switched_quad():
+    parameters = {"lo_resistance": 100.0, "lo_gain": 1e4, "load_resistance": 78.0, "load_pole": 20e9}
+    capacitance = 1 / (2 * math.pi * 20e9 * 78.0)
+    admittance = 1 / 156.0 + 1 / 100.0 + 2j * math.pi * 14e9 * (capacitance / 2 + 25e-15)
+    expected = (4 / math.pi) / 4 / abs(admittance)
+    assert model_conversion(parameters, 27.0, 14e9) == pytest.approx(expected, rel=1e-3)
 
 
 def test_agreement_splits_the_error():
