@@ -170,10 +170,12 @@ def sorted_by(columns, key):
 
 # Gathering
 
+GM_COLUMNS = ["vin", "gm_ideal", "gm_linear", "gm_lowpower", "gm_linear_isothermal", "gm_lowpower_isothermal"]
+
+
 def gather_gm_curve(signoff, model):
     base = folder(signoff / "spec" / "gm_sweep")
-    curves = {corner: sorted_by(read_columns(base / corner / "gm_curve.csv",
-                                             ["vin", "gm_linear", "gm_lowpower", "gm_ideal"]), "vin")
+    curves = {corner: sorted_by(read_columns(base / corner / "gm_curve.csv", GM_COLUMNS), "vin")
               for corner in CORNERS}
     return [base], curves
 
@@ -266,26 +268,29 @@ def new_figure(columns=1):
 
 
 def draw_gm_curve(curves):
-    figure, axes = new_figure()
+    figure, panels = new_figure(columns=2)
     typical = curves["tt"]
     millivolts = 1e3 * typical["vin"]
-    axes.plot(millivolts, 1e3 * typical["gm_ideal"], color="0.35", linestyle=":", linewidth=1.6,
-              label="ideal sum of sech² (tt)")
-    axes.plot(millivolts, 1e3 * typical["gm_linear"], color=COLOURS["tt"], linewidth=2.0,
-              label="linear range, tt")
-    axes.plot(millivolts, 1e3 * typical["gm_lowpower"], color=COLOURS["tt"], linestyle="--",
-              linewidth=2.0, label="low-power range, tt")
-    for corner in ("slow_cold", "fast_hot"):
-        curve = curves[corner]
-        axes.plot(1e3 * curve["vin"], 1e3 * curve["gm_linear"], color=COLOURS[corner], linewidth=0.9,
-                  label=f"linear range, {corner}")
-    axes.set_xlabel("differential input (mV)")
-    axes.set_ylabel("transconductance (mS)")
-    axes.set_xlim(millivolts[0], millivolts[-1])
-    lowest = min(1e3 * curve[column].min() for curve in curves.values()
-                 for column in ("gm_linear", "gm_lowpower", "gm_ideal"))
-    axes.set_ylim(bottom=min(0.0, lowest))
-    axes.legend(loc="upper right")
+    sweeps = (("", "specified DC sweep, self-heating on"),
+              ("_isothermal", "isothermal DC sweep, self-heating off"))
+    for (suffix, title), axes in zip(sweeps, panels):
+        axes.plot(millivolts, 1e3 * typical["gm_ideal"], color="0.35", linestyle=":", linewidth=1.6,
+                  label="ideal sum of sech² (tt)")
+        axes.plot(millivolts, 1e3 * typical["gm_linear" + suffix], color=COLOURS["tt"], linewidth=2.0,
+                  label="linear range, tt")
+        axes.plot(millivolts, 1e3 * typical["gm_lowpower" + suffix], color=COLOURS["tt"], linestyle="--",
+                  linewidth=2.0, label="low-power range, tt")
+        for corner in ("slow_cold", "fast_hot"):
+            curve = curves[corner]
+            axes.plot(1e3 * curve["vin"], 1e3 * curve["gm_linear" + suffix], color=COLOURS[corner],
+                      linewidth=0.9, label=f"linear range, {corner}")
+        axes.set_title(title)
+        axes.set_xlabel("differential input (mV)")
+        axes.set_xlim(millivolts[0], millivolts[-1])
+    panels[0].set_ylabel("transconductance (mS)")
+    lowest = min(1e3 * curve[column].min() for curve in curves.values() for column in GM_COLUMNS[1:])
+    panels[0].set_ylim(bottom=min(0.0, lowest))
+    panels[1].legend(loc="lower center")
     return figure
 
 
