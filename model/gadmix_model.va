@@ -1,4 +1,5 @@
-// gadmix behavioural model: multi-tanh triplet, smooth tanh LO, single-pole load
+// gadmix behavioural model: multi-tanh triplet, IF input with a signal-dependent capacitance,
+// smooth tanh LO with the quad's conversion and cubic, single-pole load
 `include "constants.vams"
 `include "disciplines.vams"
 
