@@ -694,12 +694,26 @@ def model_run(runner, tag, bench, preamble, outputs):
     return sub.folder
 
 
-def model_twotone(runner, range_name, levels, tag):
-    """The model's products at two levels, through the two-tone benches' deck body."""
+LOOSE_ABOVE_DBM = -25.0
+LOOSE_TOLERANCE = "option reltol=1e-7 abstol=1e-15 vntol=1e-9"
+
+
+def twotone_preamble(range_name, levels):
     range_v = "{vdd}" if range_name == "linear" else "0"
     preamble = [f".param range_v={range_v}", f".param pin_dbm={levels[0]:g}",
-                ".control", f"set pin_high = {levels[1]:g}", ".endc"]
-    folder = model_run(runner, tag, "benches/model_twotone.sp", preamble, ["twotone_lo.raw", "twotone_hi.raw"])
+                ".control", f"set pin_high = {levels[1]:g}"]
+    # The deck's tight tolerance is for the test levels, where the IM3 lies 50 to 72 dB
+    # under the tones. Above them ngspice stalls on it (timestep too small at -15 dBm, tt),
+    # while the larger products need no more than the tolerance of the compression decks.
+    if levels[1] > LOOSE_ABOVE_DBM:
+        preamble.append(LOOSE_TOLERANCE)
+    return preamble + [".endc"]
+
+
+def model_twotone(runner, range_name, levels, tag):
+    """The model's products at two levels, through the two-tone benches' deck body."""
+    folder = model_run(runner, tag, "benches/model_twotone.sp", twotone_preamble(range_name, levels),
+                       ["twotone_lo.raw", "twotone_hi.raw"])
     return [measure_products(read_plot(folder / name), LO_HZ, *IF_HZ)
             for name in ("twotone_lo.raw", "twotone_hi.raw")]
 

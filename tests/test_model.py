@@ -7,7 +7,7 @@ from gadmix_measure.common import MeasureError, thermal_voltage
 from gadmix_measure.model import (FITTED, ISOTHERMAL, Runner, agreement, block_products, collector_products,
                                   compression_point, corner_lines, fit_input, fit_rf_resistances, fit_triplet,
                                   im3_dbc, input_charge, lo_network, load_network, model_conversion, open_circuit_peak,
-                                  pair_skews, quad_cubic, quad_gain,
+                                  pair_skews, quad_cubic, quad_gain, twotone_preamble,
                                   pair_states, periodic_input, read_complex, read_values, tone_amplitude,
                                   triplet_current)
 from gadmix_measure.raw import Plot
@@ -320,3 +320,11 @@ def test_corner_lines(tmp_path):
         corner_lines(header)
     with pytest.raises(MeasureError):
         corner_lines(None)
+
+
+def test_twotone_tolerance_is_loosened_above_the_test_levels():
+    for range_name, levels in (("linear", (-35.0, -25.0)), ("lowpower", (-40.0, -30.0))):
+        assert not any(line.startswith("option") for line in twotone_preamble(range_name, levels))
+    preamble = twotone_preamble("linear", (-15.0, -12.5))
+    assert preamble[preamble.index(".control") + 2].startswith("option reltol=1e-7")
+    assert preamble[-1] == ".endc"
