@@ -413,9 +413,9 @@ class Runner:
         lines.append(f"osdi {osdi}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def compose(self, bench, name, preamble=(), kit=True, control=()):
-        """The bench deck with the corner header, netlist and preamble after its title line, and
-        the control lines first in its control section."""
+    def compose(self, bench, name, preamble=(), kit=True, control=(), tail=()):
+        """The bench deck with the corner header, netlist and preamble after its title line, the
+        control lines first in its control section, and the tail lines after its body."""
         text = (self.root / bench).read_text().splitlines()
         if not text:
             raise MeasureError(f"{bench} is empty")
@@ -437,6 +437,7 @@ class Runner:
             if found and (self.root / found.group(1)).is_file():
                 line = f".include {self.root / found.group(1)}"
             lines.append(line)
+        lines += list(tail)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n.end\n")
         return deck
@@ -685,35 +686,40 @@ def model_card(parameters):
             ".ends gadmix\n")
 
 
-def model_run(runner, tag, bench, preamble, outputs):
+def model_run(runner, tag, bench, preamble, outputs, tail=()):
     """One model deck in a folder of its own, beside a copy of the model card and start-up file."""
     sub = sub_runner(runner, tag, ("model_dut.inc", ".spiceinit"))
-    deck = sub.compose(bench, "model", preamble, kit=False)
+    deck = sub.compose(bench, "model", preamble, kit=False, tail=tail)
     sub.run(deck, outputs)
     runner.times[tag] = sub.times["model"]
     return sub.folder
 
 
 LOOSE_ABOVE_DBM = -25.0
-LOOSE_TOLERANCE = "option reltol=1e-7 abstol=1e-15 vntol=1e-9"
+TIGHT_TOLERANCE = ".option reltol=1e-10 abstol=1e-18 vntol=1e-12"
+LOOSE_TOLERANCE = ".option reltol=1e-7 abstol=1e-15 vntol=1e-9"
 
 
 def twotone_preamble(range_name, levels):
     range_v = "{vdd}" if range_name == "linear" else "0"
-    preamble = [f".param range_v={range_v}", f".param pin_dbm={levels[0]:g}",
-                ".control", f"set pin_high = {levels[1]:g}"]
-    # The deck's tight tolerance is for the test levels, where the IM3 lies 50 to 72 dB
-    # under the tones. Above them ngspice stalls on it (timestep too small at -15 dBm, tt),
-    # while the larger products need no more than the tolerance of the compression decks.
-    if levels[1] > LOOSE_ABOVE_DBM:
-        preamble.append(LOOSE_TOLERANCE)
-    return preamble + [".endc"]
+    return [f".param range_v={range_v}", f".param pin_dbm={levels[0]:g}",
+            ".control", f"set pin_high = {levels[1]:g}", ".endc"]
+
+
+def twotone_tolerance(levels):
+    """The model two-tone's tolerance, which must follow the benches' own .option line.
+
+    The tight one is for the test levels, where the IM3 lies 50 to 72 dB under the tones.
+    Above them ngspice stalls on it (timestep too small at -15 dBm, tt and slow_cold),
+    while the larger products need no more than the tolerance of the compression decks.
+    """
+    return LOOSE_TOLERANCE if levels[1] > LOOSE_ABOVE_DBM else TIGHT_TOLERANCE
 
 
 def model_twotone(runner, range_name, levels, tag):
     """The model's products at two levels, through the two-tone benches' deck body."""
     folder = model_run(runner, tag, "benches/model_twotone.sp", twotone_preamble(range_name, levels),
-                       ["twotone_lo.raw", "twotone_hi.raw"])
+                       ["twotone_lo.raw", "twotone_hi.raw"], tail=[twotone_tolerance(levels)])
     return [measure_products(read_plot(folder / name), LO_HZ, *IF_HZ)
             for name in ("twotone_lo.raw", "twotone_hi.raw")]
 

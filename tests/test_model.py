@@ -7,7 +7,7 @@ from gadmix_measure.common import MeasureError, thermal_voltage
 from gadmix_measure.model import (FITTED, ISOTHERMAL, Runner, agreement, block_products, collector_products,
                                   compression_point, corner_lines, fit_input, fit_rf_resistances, fit_triplet,
                                   im3_dbc, input_charge, lo_network, load_network, model_conversion, open_circuit_peak,
-                                  pair_skews, quad_cubic, quad_gain, twotone_preamble,
+                                  pair_skews, quad_cubic, quad_gain, twotone_tolerance,
                                   pair_states, periodic_input, read_complex, read_values, tone_amplitude,
                                   triplet_current)
 from gadmix_measure.raw import Plot
@@ -323,8 +323,15 @@ def test_corner_lines(tmp_path):
 
 
 def test_twotone_tolerance_is_loosened_above_the_test_levels():
-    for range_name, levels in (("linear", (-35.0, -25.0)), ("lowpower", (-40.0, -30.0))):
-        assert not any(line.startswith("option") for line in twotone_preamble(range_name, levels))
-    preamble = twotone_preamble("linear", (-15.0, -12.5))
-    assert preamble[preamble.index(".control") + 2].startswith("option reltol=1e-7")
-    assert preamble[-1] == ".endc"
+    tight = ".option reltol=1e-10 abstol=1e-18 vntol=1e-12"
+    assert twotone_tolerance((-35.0, -25.0)) == tight
+    assert twotone_tolerance((-40.0, -30.0)) == tight
+    assert twotone_tolerance((-15.0, -12.5)) == ".option reltol=1e-7 abstol=1e-15 vntol=1e-9"
+
+
+def test_tail_lines_follow_the_bench_body(tmp_path):
+    (tmp_path / "bench.sp").write_text("title\n.option reltol=1e-5\nr1 a 0 1\n")
+    runner = Runner(tmp_path, tmp_path, header=str(tmp_path / "header.sp"), netlist=str(tmp_path / "cells.sp"))
+    lines = runner.compose("bench.sp", "deck", tail=[".option reltol=1e-10"]).read_text().splitlines()
+    assert lines[-2:] == [".option reltol=1e-10", ".end"]
+    assert lines.index(".option reltol=1e-5") < lines.index(".option reltol=1e-10")
