@@ -290,7 +290,8 @@ def draw_gm_curve(curves):
     panels[0].set_ylabel("transconductance (mS)")
     lowest = min(1e3 * curve[column].min() for curve in curves.values() for column in GM_COLUMNS[1:])
     panels[0].set_ylim(bottom=min(0.0, lowest))
-    panels[1].legend(loc="lower center")
+    handles, labels = panels[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="outside lower center", ncols=3)
     return figure
 
 
