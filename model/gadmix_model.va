@@ -1,4 +1,5 @@
-// gadmix behavioural model: multi-tanh triplet, smooth tanh LO, single-pole load
+// gadmix behavioural model: multi-tanh triplet, IF input with a signal-dependent capacitance,
+// smooth tanh LO with the quad's conversion and cubic, single-pole load
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -23,9 +24,21 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
     parameter real emitter_resistance_centre = 8 from [0:inf);
     parameter real emitter_resistance_outer = 12 from [0:inf);
 
-    // IF input: termination and base loading
+    // IF input of each range: resistance, and a capacitance that rises by if_rise over if_width
     parameter real if_resistance = 100 from (0:inf);
     parameter real if_capacitance = 0 from [0:inf);
+    parameter real if_rise = 0;
+    parameter real if_width = 0.1 from (0:inf);
+    parameter real if_resistance_lowpower = 100 from (0:inf);
+    parameter real if_capacitance_lowpower = 0 from [0:inf);
+    parameter real if_rise_lowpower = 0;
+    parameter real if_width_lowpower = 0.1 from (0:inf);
+
+    // quad: conversion factor of each range and third-order term of its own transfer
+    // of the triplet's current, 1/A^2
+    parameter real quad_gain = 1 from (0:inf);
+    parameter real quad_gain_lowpower = 1 from (0:inf);
+    parameter real quad_cubic = 0;
 
     // LO: input termination and voltage gain to the quad bases
     parameter real lo_resistance = 100 from (0:inf);
@@ -40,6 +53,7 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
 
     real vin, outer_on, tail_c, tail_a, tail_b;
     real share_c, share_a, share_b, idiff, itotal, lo, load_capacitance;
+    real charge_linear, charge_lowpower;
 
     analog begin
         vin = V(IFP, IFN);
@@ -63,6 +77,8 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
         itotal = alpha * (tail_c + tail_a + tail_b);
 
         // quad commutation by the LO at its bases
+        idiff = idiff * (1 + quad_cubic * idiff * idiff)
+            * (outer_on * quad_gain + (1 - outer_on) * quad_gain_lowpower);
         lo = tanh(lo_gain * V(LOP, LON) / (2 * $vt));
         I(OUTP, GND) <+ 0.5 * (itotal + idiff * lo);
         I(OUTN, GND) <+ 0.5 * (itotal - idiff * lo);
@@ -74,8 +90,14 @@ module gadmix_model(VCC, GND, IFP, IFN, LOP, LON, OUTP, OUTN, RANGE);
         I(OUTP, GND) <+ load_capacitance * ddt(V(OUTP, GND));
         I(OUTN, GND) <+ load_capacitance * ddt(V(OUTN, GND));
 
-        // input terminations, with a weak common-mode path for floating sources
-        I(IFP, IFN) <+ vin / if_resistance + if_capacitance * ddt(vin);
+        // IF input of each range, blended by the range pin as the outer tails are
+        charge_linear = if_capacitance * vin + if_rise * (vin - if_width * tanh(vin / if_width));
+        charge_lowpower = if_capacitance_lowpower * vin
+            + if_rise_lowpower * (vin - if_width_lowpower * tanh(vin / if_width_lowpower));
+        I(IFP, IFN) <+ vin * (outer_on / if_resistance + (1 - outer_on) / if_resistance_lowpower)
+            + ddt(outer_on * charge_linear + (1 - outer_on) * charge_lowpower);
+
+        // LO termination, with a weak common-mode path for floating sources
         I(LOP, LON) <+ V(LOP, LON) / lo_resistance;
         I(IFP, GND) <+ 1e-6 * V(IFP, GND);
         I(IFN, GND) <+ 1e-6 * V(IFN, GND);
