@@ -150,8 +150,12 @@ mismatch: setup $(GDS)
 	  --samples $(MISMATCH_SAMPLES) --pin -35 --time build/mismatch/slow_cold.time --output build/mismatch/summary.md
 
 # Datasheet plots from a sign-off run (SIGNOFF_RUN) and the model sweeps
+# (matplotlib 3.7 or later, for a legend placed outside the axes)
 SIGNOFF_RUN ?= build/signoff/gadmix
-plots:
+plots: setup
+	@$(PYTHON) -c "import sys, matplotlib; sys.exit(tuple(map(int, matplotlib.__version__.split('.')[:2])) < (3, 7))" \
+	  2>/dev/null || { echo "$(PYTHON) -m pip install --quiet 'matplotlib>=3.7'"; \
+	  $(PYTHON) -m pip install --quiet 'matplotlib>=3.7'; }
 	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --model build/model_sweep/spec/model_sweep --output doc
 
 clean:
