@@ -204,8 +204,9 @@ them are in the README's results table.
      - The model-moving fault, ``tests/faults/outer_reference_ratio.patch``, sizes one half of
        the bias cell's outer reference mirror at 10 units in place of 20, so both outer tails
        run at three quarters of their current. The bias cell stays schematic, and the fault
-       reaches the model through its block runs.
-     - ``model_p1db_linear`` on the ``model_figures`` bench (``[[fault]]`` entry)
+       reaches the triplet's fitted skew and the model through their block runs.
+     - ``skew_outer_a`` on the ``triplet_skew`` bench (``[[fault]]`` entry), outside its band
+       at every corner; the model's linear pair is rejected under it too
    * - FC-12
      - The own script for LU.b and the wide-line rules, and the specification's crossings.
      - moderate
