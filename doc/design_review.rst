@@ -308,8 +308,11 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - The model is fitted to DC sweeps that carry static self-heating, which the 1 GHz signal
        never sees.
      - serious
-     - Open.
-     - ``model_oip3_agreement`` at every corner
+     - The model's offsets, tails, V_T, alpha and emitter resistances are fitted with
+       self-heating off in every npn13G2 (``alterparam npn13g2 selft = 0``, ``reset``), and the
+       specified DC sweep is kept as it is. The datasheet's gm plot shows both sweeps. LS-5 adds
+       the model's 1 GHz terms.
+     - ``model_oip3_agreement`` at every corner; ``doc/gm_curve.png``
    * - DC-3
      - The outer pairs' skew is the small units' own emitter resistance, which does not track
        the bias.
@@ -329,8 +332,17 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
      - The drawn cells' own rows cannot see their layout, and ``triplet_gm`` runs every corner at
        tt's tail currents.
      - moderate
-     - Open.
-     - the drawn cells' configurations
+     - ``triplet_gm`` runs each corner at the tail currents that the mixer's own tails carry
+       there (6.24 and 6.96 mA at tt, 4.43 and 4.94 at slow_cold, 8.28 and 9.23 at fast_hot,
+       from the model's block runs, extracted). Each drawn cell has one row that its extracted
+       capacitance sets, in its own configuration, with a limit taken from the LO-leakage row:
+       the quad's 13 GHz feedthrough with equal emitter currents (``lo_feedthrough``), the
+       triplet's collector imbalance at 26 GHz (``collector_balance``) and the outer tails'
+       imbalance at 26 GHz (``outer_balance``). On the schematic each reads nothing (-282 dBm,
+       0 fF, 0 fF). At its own slow_cold tails ``gm_droop`` misses (-3.32 dB against -3 dB);
+       that row stands in ``signoff/pending``.
+     - ``signoff run`` of ``signoff/quad.toml``, ``signoff/triplet.toml`` and
+       ``signoff/tails.toml`` in CI
    * - DC-5
      - The rows of rppd feet and emitter returns are narrow tracks tied at one end, whose drop
        a capacitance-only extraction never sees.
@@ -376,14 +388,23 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
    * - DC-9
      - The bias core's ratio device is one unit against eight, about 4.6 % sigma on every tail.
      - moderate
-     - Open.
-     - a mismatch make target
+     - The core has four units against 32, with the core resistor trimmed to 16.75 um so that
+       the centre reference stays at 400 uA at tt. The kit draws each instance's area alone,
+       whatever its Nx, so only the instance count helps: the core's part of the reference's
+       sigma falls from 5.4 % to 2.6 % (100 operating-point samples at tt, schematic bias cell).
+       Start-up still settles in under 0.5 us at the three corners. ``make mismatch`` on the
+       netlists of commit c958b40 gives linear OIP3 at slow_cold a sigma of 0.17 dB and a worst
+       sample of +3.98 dBm over 14 samples; the other 6 of 20 give no OIP3, because mismatch
+       tilts one IM3 slope to 3.32 to 3.37 (``oip3_mismatch_slopes`` in ``signoff/pending``).
+     - ``make mismatch`` (20 samples of the linear two-tone at slow_cold, figures in the
+       datasheet); ``startup`` at every corner
    * - DC-10
      - Text that the review found wrong, and ``tests/faults/range_polarity.patch`` applies only
        with fuzz.
      - minor
-     - Open.
-     - read
+     - The wrong lines had left the README and the pending list with earlier rewrites; the
+       patch is taken again from the current range control and applies exactly.
+     - read; the ``range_polarity`` fault in CI
    * - DC-11
      - CI took 174 CPU minutes on an idle machine, which a 2-core machine barely fits.
      - moderate
@@ -393,7 +414,10 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
        The 12 ns runs now take a 1 ps step limit (figures within 0.01 dB of 0.5 ps at the three
        corners) and every two triplet units share one rppd of half the value (half the
        triplet's resistors and emitter nodes, the same figures): ``.ci/run`` of commit 636d068
-       took 110.7 CPU minutes on an idle 8-core machine, again with no row or sample cut.
+       took 110.7 CPU minutes on an idle 8-core machine, again with no row or sample cut. The
+       model's 1 GHz block runs and the fast_hot 3.0 V row took it to 186.1 (commit 2009542);
+       one model bench for every model row and the planted bias fault on the skew row brought
+       it to 145.7 (commit c958b40), on the same idle machine.
      - the README's run times
 
 Review of the LO start
@@ -402,7 +426,7 @@ Review of the LO start
 The limiter with a supply-independent tail was reviewed on the netlists of commit 0be63fa, from
 its CI run, the limiter's operating points at the supply extremes, the linear two-tone at the two
 supply crossings and delay-rotated runs. The rows marked open stand in ``signoff/pending``
-(``lo_start_review``, and ``crossings`` for LS-1).
+(``lo_start_review``).
 
 .. list-table::
    :header-rows: 1
@@ -417,30 +441,46 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
      - The linear two-tone at fast_hot and 3.0 V had its lowest VCE at 0.334 V, close to the
        0.3 V limit, and the crossings had not run on the new limiter.
      - moderate
-     - Open. ``make crossings`` on the netlists of commit 7bbfe93 gives 0.318 V there, with the
-       linear pair rejected (slopes 3.34 and 3.30), so the case is worse on the tracked
-       triplet.
-     - ``make crossings``, README section Crossings
+     - On the tracked triplet the case got worse: 0.318 V in the quad and the linear pair
+       rejected (slopes 3.34 and 3.30). Self-heating off and delay rotation left the slopes
+       where they were; 55 mV less on the quad bases brought them to 3.26 and 3.22 at
+       +9.65 dBm (``doc/failures.md``). The LO buffer now sinks 0.4 mA, not 0.3 mA, from each
+       quad base in the linear range. The quad keeps 0.38 V and the lowest VCE is now the
+       limiter's tail reference at 0.369 V; the triplet keeps 0.59 V. The row reads +9.64 dBm in
+       the CI of commit c958b40, and every other crossing holds but ff with worst-case passives,
+       where the triplet sits near a cubic null (``crossings`` in ``signoff/pending``).
+     - the row ``oip3_linear_low_supply`` (fast_hot at 3.0 V) in CI; ``make crossings``,
+       README section Crossings
    * - LS-2
      - At fast_hot the plain IM3 at -25 dBm lay 0.66 to 0.81 dB off its delay-rotated value,
        from the IF's own start.
      - minor
-     - None needed for the row; the rotated figures are to be kept beside the plain ones when
-       the triplet changes. Open: ``make rotated`` has not run on the tracked triplet.
+     - None needed for the row; the rotated figures are kept beside the plain ones when the
+       triplet changes. ``make rotated`` on the netlists of commit c958b40: the signed OIP3 lies
+       within 0.23 dB of the rotated one and each IM3 within 0.58 dB (fast_hot, -25 dBm) at
+       every corner, with the rotated slopes at 3.18 to 3.23 (README, section IM3 read by delay
+       rotation).
      - ``make rotated`` at the three corners
    * - LS-3
      - The fast_hot linear leakage row kept 2.1 dB, and its worst sample lay 8.2 dB above the
        samples' power mean, so a redraw of the samples can lose the margin.
      - moderate
-     - Open. The power means are printed beside the worst samples in the README. The redraw that
-       the shared triplet resistors caused left 2.2 dB (power mean -40.3 dBm).
+     - Open in the linear range at tt and fast_hot (power means -42.2 and -40.4 dBm in the CI of
+       commit c958b40); the low-power range and slow_cold lie at -44.3 dBm or under. The power
+       means are printed beside the worst samples in the README. Split by cell at
+       fast_hot (mismatch left on in one cell at a time), the triplet carries about half of the
+       linear range's power and more of the low-power range's, the tails and the quad the rest,
+       and with no mismatch at all the leakage is -58.7 dBm. A centre pair of 96 units a side
+       cost 0.2 to 0.36 dB of gain through its collector capacitance, so it was not kept
+       (``doc/failures.md``). -44 dBm at fast_hot in the linear range would need about 2.3
+       times less offset power across triplet, tails and quad.
      - ``lo_leakage`` at every corner
    * - LS-4
      - Linear OIP3 at slow_cold (+4.26 dBm) came from the skew's drift with the HBT card and the
        cold, and from the PTAT tails.
      - serious
      - DC-3's fix: each pair's R_E I / V_T now holds within 12 % of tt. Linear OIP3 at slow_cold
-       is +4.30 dBm; three attempts toward +5 dBm are in ``doc/failures.md``. A flatter tail
+       is +4.29 dBm (CI of commit c958b40); three attempts toward +5 dBm are in ``doc/failures.md``. A flatter tail
        law is not tried yet.
      - ``twotone_linear`` at slow_cold; ``triplet_skew`` rows
    * - LS-5
@@ -448,5 +488,14 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
        1.2 to 1.4 dB low: part input current against the source, part the core at 1 GHz, part
        the fit.
      - serious
-     - Open. The model still fits self-heated sweeps (DC-2).
-     - ``model_oip3_agreement`` at every corner
+     - DC-2's isothermal fit, and three terms from block runs at 1 GHz. The triplet alone,
+       isothermal, with its collectors held, runs behind the benches' 100 ohm source at the two
+       test levels, and one scale on both emitter resistances is fitted to its collector IM3.
+       The IF input capacitance follows the input (fitted at 17 DC offsets in each range). The
+       quad, with the triplet quiet and IF tones injected at its emitters, gives its own cubic
+       and its conversion in each range. The model two-tones run at reltol 1e-10, since at 1e-7
+       the IM3 at -35 dBm read 1 dB off. The model's linear OIP3 lies within 0.26 dB of the
+       transistors' at every corner (CI of commit c958b40), and the low-power within 0.41 dB
+       (``make model-sweeps`` on the same netlists).
+     - ``model_oip3_agreement`` at every corner; ``make model-sweeps`` for the low-power
+       range

@@ -32,74 +32,73 @@ curves. What is not met stands in `signoff/pending`.
 
 | row | limit | extracted tt | slow_cold | fast_hot | model tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.05 dB | 4.12 dB | 4.03 dB | | | |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.91 dBm | +4.30 dBm | +10.62 dBm | rejected | +3.34 dBm | rejected |
-| linear OIP3, stretch | >= +6 dBm | +7.91 dBm | +4.30 dBm | +10.62 dBm | | | |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.21, 3.19 | 3.23, 3.19 | 3.16, 3.15 | 3.40, 3.44 | 3.27, 3.26 | 3.76, 3.84 |
-| model against transistors, linear OIP3 | <= 1.5 dB | | | | no figure | 0.96 dB | no figure |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.65 dBm | -6.23 dBm | -1.68 dBm | | | |
+| conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.05 dB | 4.10 dB | 4.03 dB | | | |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.95 dBm | +4.29 dBm | +10.72 dBm | +7.69 dBm | +4.07 dBm | +10.52 dBm |
+| linear OIP3, stretch | >= +6 dBm | +7.95 dBm | +4.29 dBm | +10.72 dBm | | | |
+| linear OIP3 at fast_hot and 3.0 V (own row) | >= +3 dBm | | | +9.64 dBm | | | |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.22, 3.19 | 3.23, 3.20 | 3.14, 3.14 | 3.24, 3.24 | 3.23, 3.23 | 3.22, 3.21 |
+| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.26 dB | 0.22 dB | 0.21 dB |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.65 dBm | -6.25 dBm | -1.67 dBm | -3.30 dBm | -5.84 dBm | -1.40 dBm |
 | IM3 slopes, low-power | 2.7 to 3.3 | 3.00, 2.95 | 3.01, 2.96 | 2.99, 2.95 | | | |
-| linear gain at -35 dBm | >= -1 dB | 8.02 dB | 8.10 dB | 8.10 dB | | 7.81 dB | |
-| low-power gain at -40 dBm | >= -1 dB | 3.97 dB | 4.00 dB | 3.97 dB | | | |
-| output P1dB, linear (own row) | >= -7.6 dBm | | | | -3.9 dBm | -7.1 dBm | -1.3 dBm |
-| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -15.0 dBm | -17.7 dBm | -12.9 dBm |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.45 to 1.27 V | 0.41 to 1.28 V | 0.42 to 1.25 V | | | |
+| linear gain at -35 dBm | >= -1 dB | 8.02 dB | 8.09 dB | 8.11 dB | 8.13 dB | 8.18 dB | 8.22 dB |
+| low-power gain at -40 dBm | >= -1 dB | 3.96 dB | 3.99 dB | 3.97 dB | | | |
+| output P1dB, linear (own row) | >= -7.6 dBm | | | | -3.7 dBm | -6.4 dBm | -1.7 dBm |
+| output P1dB, low-power (own row) | >= -21.6 dBm | | | | -13.6 dBm | -16.0 dBm | -11.7 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.44 to 1.27 V | 0.36 to 1.27 V | 0.41 to 1.25 V | | | |
 | VCE, low-power two-tone | 0.3 to 1.5 V | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V | | | |
-| LO leakage, worst of 20 samples, linear (power mean) | <= -32 dBm | -35.8 dBm (-42.1) | -38.0 dBm (-44.2) | -34.2 dBm (-40.3) | | | |
-| LO leakage, worst of 20 samples, low-power (power mean) | <= -32 dBm | -39.4 dBm (-45.0) | -41.3 dBm (-47.0) | -37.8 dBm (-43.3) | | | |
-| supply current, linear | <= 36 mA | 33.0 mA | | | | | |
+| LO leakage, worst of 20 samples, linear (power mean) | <= -32 dBm | -37.4 dBm (-42.2) | -39.5 dBm (-44.3) | -35.4 dBm (-40.4) | | | |
+| LO leakage, worst of 20 samples, low-power (power mean) | <= -32 dBm | -40.6 dBm (-46.3) | -42.9 dBm (-48.2) | -38.8 dBm (-44.7) | | | |
+| supply current, linear | <= 36 mA | 33.1 mA | | | | | |
 | supply current, low-power | <= 22 mA | 18.8 mA | | | | | |
-| range-step settling | <= 200 ns | 5.4 ns | 5.3 ns | 4.9 ns | | | |
-| bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.48 us | 0.48 us | 0.48 us | | | |
+| range-step settling | <= 200 ns | 5.4 ns | 5.0 ns | 5.0 ns | | | |
+| bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.46 us | 0.46 us | 0.47 us | | | |
 | outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.013 % | 0.014 % | | | |
-| triplet transconductance at zero input (own row) | >= 90 mS | 149 mS | 134 mS | 166 mS | | | |
-| each pair's R_E I / V_T, centre (own row) | 0.788 to 1.066 | 0.928 | 0.982 | 0.875 | | | |
-| each pair's R_E I / V_T, outer A and B (own rows) | 1.039 to 1.405 | 1.223 | 1.359 | 1.110 | | | |
-| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.347 V | 0.341 V | 0.351 V | | | |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.7 dBm | -116.7 dBm | -112.4 dBm | | | |
+| triplet transconductance at zero input (own row) | >= 90 mS | 148 mS | 134 mS | 166 mS | | | |
+| each pair's R_E I / V_T, centre (own row) | 0.788 to 1.066 | 0.925 | 0.978 | 0.874 | | | |
+| each pair's R_E I / V_T, outer A and B (own rows) | 1.039 to 1.405 | 1.219 | 1.353 | 1.109 | | | |
+| LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.344 V | 0.338 V | 0.348 V | | | |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.4 dBm | -117.8 dBm | -112.9 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit 636d068 on this machine, with an
-empty HOME, with all 60 leakage samples run. A rejected pair has an IM3 slope outside 2.7 to 3.3
-dB/dB, so the bench prints no OIP3 for it. The model's own pair lies outside the window at tt
-and fast_hot (slopes up to 3.44 and 3.84), so the model's error has a figure at slow_cold alone.
-Each leakage cell gives the worst of 20 samples and, in parentheses, the power mean of the 20.
-Sharing the triplet's resistors drew every mismatch sample afresh, and the fast_hot linear
-sample that now sets the row keeps 2.2 dB of margin, where the earlier draw kept 6.7 dB. A wider
-check of the offset that the quad commutes found the two triplets alike: the differential output
-with the LO held at +0.894 V less that at -0.894 V, over 98 fixed-seed samples at fast_hot each,
-was 5.09 mV rms with unshared resistors and 5.42 mV shared (scratch operating-point runs,
-extracted). signoff's table marks the extracted figures "met on the schematic"; each run
-folder's `cells.spice` holds the three drawn cells as extracted by Magic.
+The figures come from `.ci/run` in a fresh clone of commit c958b40 on this machine, with an
+empty HOME, with all 60 leakage samples run; the model's low-power OIP3 comes from `make
+model-sweeps` on the same netlists. Each leakage cell gives the worst of 20 samples and, in
+parentheses, the power mean of the 20. The bias core's new units drew every mismatch sample
+afresh. The power means lie at or under -44 dBm in the low-power range at every corner and in
+the linear range at slow_cold, but not in the linear range at tt and fast_hot, where a new draw
+of the samples would cross -32 dBm about one time in 40 and one time in six (`doc/failures.md`,
+with the leakage split by cell). The lowest linear VCE at slow_cold and at fast_hot and 3.0 V is the
+limiter's tail reference, a DC device. signoff's table marks the extracted figures "met on the
+schematic"; each run folder's `cells.spice` holds the three drawn cells as extracted by Magic.
 
 ### Triplet point
 
 The outer pairs' skew now comes from rppd, so it follows the PTAT tails over corners. The
 `triplet_skew` bench fits each pair's emitter resistance as the model's block runs do, but on
 DC sweeps with self-heating off in every npn13G2, and prints R_E I / V_T with each pair's own
-tail (`.ci/run` of commit 636d068, extracted):
+tail (`.ci/run` of commit c958b40, extracted):
 
 | pair | tt | slow_cold | fast_hot | slow_cold, fast_hot against tt |
 |---|---|---|---|---|
-| centre | 0.928 | 0.982 | 0.875 | +5.8 %, -5.7 % |
-| outer A, outer B | 1.223 | 1.359 | 1.110 | +11.2 %, -9.2 % |
+| centre | 0.925 | 0.978 | 0.874 | +5.7 %, -5.5 % |
+| outer A, outer B | 1.219 | 1.353 | 1.109 | +11.0 %, -9.0 % |
 
 The earlier triplet, whose skew was the small units' own emitter resistance, gave 1.04, 1.21 and
 0.89 for its outer pairs on the same fit (+16 % and -14 %, scratch runs of its schematic). With
-the skew tracking, every corner sits at nearly the same IM3 slope (3.16 to 3.23 on the lower
+the skew tracking, every corner sits at nearly the same IM3 slope (3.14 to 3.23 on the lower
 side), where the earlier triplet spread from 2.86 at fast_hot to 3.15 at slow_cold. At a given
 slope the triplet's intercept current follows its tail current, and the PTAT tails are 29 %
 lower at slow_cold than at tt, so slow_cold stays about 3.6 dB under tt. Linear OIP3 at
-slow_cold is therefore +4.30 dBm, short of the +5 dBm that the point was meant to reach and of
+slow_cold is therefore +4.29 dBm, short of the +5 dBm that the point was meant to reach and of
 the +6 dBm stretch row; `doc/failures.md` gives the three attempts. The one that reached +5.18
 dBm (schematic) needs outer pairs of 224:8, and each mixer run of it took 1.6 times the CPU time
 (with a resistor on every unit), which on the present CI would mean about 170 CPU minutes, an
 estimate from the run times below. Every IM3 slope lies inside the specification's 2.7 to 3.3,
-but the lower side reaches 3.21 and 3.23 at tt and slow_cold, above the 3.2 that the point aimed
+but the lower side reaches 3.22 and 3.23 at tt and slow_cold, above the 3.2 that the point aimed
 for; a lower slope costs about 0.3 dB of OIP3 for each 0.03 (isothermal sweeps of the triplet,
 scratch runs).
 
 `gm_sweep` runs the specified DC sweep and, beside it, the same sweep with self-heating off. Both
-show one broad maximum with no ripple at every corner (149 and 147 mS at tt, 134 and 134 mS at
+show one broad maximum with no ripple at every corner (148 and 147 mS at tt, 134 and 134 mS at
 slow_cold, 166 and 163 mS at fast_hot), and so does the ideal summed sech-squared curve for
 A = 11 with the tails' 1.12 ratio.
 
@@ -107,8 +106,8 @@ The same rows on the schematic netlists of every cell (estimated wire loads in p
 drawn cells' extraction), from `signoff sim signoff/gadmix.toml twotone_linear twotone_lowpower
 upconvert --corner tt,slow_cold,fast_hot --schematic` on the cells of commit 1235e78, under the
 earlier sign-off options (`gmin=1e-9`; not run again under `gmin=1e-10`). These cells hold the
-earlier triplet (140:5 outer pairs with no outer rppd), and the table was not run again on the
-present one:
+earlier triplet (140:5 outer pairs with no outer rppd), the earlier bias core and quad-base
+level, and the table was not run again on the present ones:
 
 | row (schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -124,15 +123,24 @@ present one:
 Extraction costs about 0.5 dB of gain and a fifth of the LO swing, mostly in the quad's base
 and emitter wiring, and moves linear OIP3 by less than 0.4 dB.
 
-The drawn cells pass DRC, LVS and their own rows at the three corners (`signoff/quad.toml`,
-`signoff/triplet.toml`, `signoff/tails.toml`, each SIGNOFF PASS, extracted; `signoff run` on
-each configuration inside the same run):
+The drawn cells pass DRC and LVS, and each has its own rows in its own configuration
+(`signoff/quad.toml`, `signoff/triplet.toml`, `signoff/tails.toml`, extracted; `signoff run` on
+each configuration inside the same CI run). The quad and the tails end SIGNOFF PASS. The triplet
+ends SIGNOFF OPEN: its droop row now runs each corner at the tail currents that the mixer's own
+tails carry there, and at slow_cold the outer pairs' centres, at +-(VT ln 11 + R_E I / 2), lie
+at 62 mV against 78 mV at tt, so +-80 mV is past them. The last three rows read the drawn
+capacitance, and nothing on the schematic. Their limits split a -42 dBm share of the LO-leakage
+row, 10 dB under it, equally between the three cells, carried to each cell's own figure by the
+quad bench with a capacitance moved from one emitter to the other (`signoff/*.toml` comments).
 
 | cell row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | quad conversion, 14 GHz out over 1 GHz emitter current | >= -7 dB | -5.34 dB | -5.50 dB | -5.18 dB |
-| triplet gm droop at +-80 mV | >= -3 dB | -1.75 dB | -2.91 dB | -1.09 dB |
-| tails, outer-to-centre tail ratio | 1.09 to 1.15 | 1.117 | 1.116 | 1.116 |
+| triplet gm droop at +-80 mV, the corner's own tails | >= -3 dB | -1.76 dB | -3.32 dB | -0.99 dB |
+| tails, outer-to-centre tail ratio | 1.09 to 1.15 | 1.116 | 1.116 | 1.116 |
+| quad LO feedthrough, equal emitter currents, 13 GHz into 100 ohm | <= -51.5 dBm | -71.1 dBm | -72.0 dBm | -70.2 dBm |
+| triplet collector imbalance at 26 GHz | <= 13 fF | 8.58 fF | 8.84 fF | 8.22 fF |
+| outer tails' imbalance at 26 GHz | <= 33 fF | 3.68 fF | 3.68 fF | 3.67 fF |
 
 ### IM3 read by delay rotation
 
@@ -141,47 +149,47 @@ start leaks the fundamentals into it. `make rotated` separates the two. It runs 
 times with the 1.10 GHz tone delayed by 0, 2/3 and 1/3 of its period (turned by 0, 120 and 240
 degrees), so that every run starts from the same operating point, and sums the complex bins so
 that both fundamentals' leakage cancels. The 0-degree runs are the sign-off benches' own. The
-table gives the linear range from `make rotated CORNER=tt`, `slow_cold` and `fast_hot` on the
-netlists of commit 1235e78 (the limiter that landed, extracted), 25 min of wall time and about
-37 min of CPU time a corner with two runs at a time. Those netlists hold the earlier triplet
-(140:5 outer pairs with no outer rppd); `make rotated` has not been run on the present one.
+table gives the linear range from `make rotated CORNER=tt,slow_cold,fast_hot` on the netlists of
+commit c958b40 (extracted), 12 to 15 min of wall time and 28 to 37 min of CPU time a corner with
+three runs at a time, beside `make crossings`.
 
 | corner | tones | side | IM3 plain | IM3 rotated | plain - rotated | leakage |
 |---|---|---|---|---|---|---|
-| tt | -35 dBm | lower, upper | -101.97, -101.88 dBm | -102.02, -101.93 dBm | +0.05, +0.05 dB | -113.7, -116.9 dBm |
-| tt | -25 dBm | lower, upper | -71.98, -71.79 dBm | -71.49, -71.40 dBm | -0.48, -0.39 dB | -96.2, -97.7 dBm |
-| slow_cold | -35 dBm | lower, upper | -96.20, -95.88 dBm | -95.92, -95.60 dBm | -0.28, -0.28 dB | -117.5, -115.0 dBm |
-| slow_cold | -25 dBm | lower, upper | -64.72, -64.51 dBm | -64.47, -64.29 dBm | -0.25, -0.22 dB | -95.4, -96.2 dBm |
-| fast_hot | -35 dBm | lower, upper | -105.76, -106.07 dBm | -106.37, -106.31 dBm | +0.61, +0.25 dB | -111.5, -115.8 dBm |
-| fast_hot | -25 dBm | lower, upper | -77.13, -76.97 dBm | -76.32, -76.31 dBm | -0.81, -0.66 dB | -95.7, -97.8 dBm |
+| tt | -35 dBm | lower, upper | -99.41, -98.94 dBm | -99.24, -98.94 dBm | -0.17, +0.00 dB | -111.55, -116.04 dBm |
+| tt | -25 dBm | lower, upper | -67.23, -67.03 dBm | -66.92, -66.78 dBm | -0.31, -0.25 dB | -95.58, -97.48 dBm |
+| slow_cold | -35 dBm | lower, upper | -92.23, -91.75 dBm | -91.94, -91.58 dBm | -0.29, -0.17 dB | -114.28, -114.90 dBm |
+| slow_cold | -25 dBm | lower, upper | -59.94, -59.78 dBm | -59.80, -59.66 dBm | -0.14, -0.12 dB | -95.69, -96.89 dBm |
+| fast_hot | -35 dBm | lower, upper | -103.90, -103.61 dBm | -103.87, -103.51 dBm | -0.04, -0.10 dB | -109.96, -114.67 dBm |
+| fast_hot | -25 dBm | lower, upper | -72.47, -72.21 dBm | -71.89, -71.75 dBm | -0.58, -0.46 dB | -94.78, -96.95 dBm |
 
 | corner | IM3 slopes, plain | IM3 slopes, rotated | OIP3 plain | OIP3 rotated |
 |---|---|---|---|---|
-| tt | 3.00, 3.01 | 3.05, 3.05 | +7.92 dBm | +7.72 dBm |
-| slow_cold | 3.15, 3.14 | 3.15, 3.13 | +4.26 dBm | +4.15 dBm |
-| fast_hot | 2.86, 2.91 | 3.01, 3.00 | +10.21 dBm | +10.37 dBm |
+| tt | 3.218, 3.191 | 3.232, 3.216 | +7.95 dBm | +7.83 dBm |
+| slow_cold | 3.229, 3.197 | 3.214, 3.192 | +4.29 dBm | +4.23 dBm |
+| fast_hot | 3.144, 3.140 | 3.198, 3.176 | +10.72 dBm | +10.49 dBm |
 
-The signed OIP3 lies within 0.2 dB of the rotated one at every corner. Each side's IM3 lies within
-0.5 dB of its rotated value at tt and slow_cold, but not at fast_hot, where the leakage stays 5 dB
-under the lower IM3 at -35 dBm and 19 dB under it at -25 dBm. At the upper level the IF's own
-start adds a step in the triplet and the quad, besides the limiter's (`doc/failures.md`). In the
-low-power range plain and rotated agree within 0.34 dB at every corner and level (-4.04 and
--4.03 dBm at tt, -6.66 and -6.65 at slow_cold, -2.06 and -1.98 at fast_hot).
+The signed OIP3 lies within 0.23 dB of the rotated one at every corner, and each side's IM3 within
+0.6 dB of its rotated value. The largest gap is again at fast_hot at -25 dBm (0.58 and 0.46 dB),
+where the IF's own start adds a thermal step in the triplet and the quad besides the limiter's
+(`doc/failures.md`); there the leakage lies 23 to 25 dB under the IM3. With the leakage taken
+out, the IM3 slopes lie at 3.18 to 3.23 at every corner. In the low-power range plain and
+rotated OIP3 agree within 0.18 dB (-3.65 and -3.58 dBm at tt, -6.25 and -6.24 at slow_cold,
+-1.67 and -1.49 at fast_hot), and each IM3 within 0.48 dB.
 
 ### What stays open
 
-Linear OIP3 at slow_cold is +4.30 dBm, short of the +5 dBm that the tracking skew aimed for and
+Linear OIP3 at slow_cold is +4.29 dBm, short of the +5 dBm that the tracking skew aimed for and
 of the +6 dBm stretch row (section Triplet point, three attempts in `doc/failures.md`). The
-model's own linear pair is rejected at tt and fast_hot (slopes 3.40 and 3.44, 3.76 and 3.84),
-where the transistors' pair lies at 3.21 and 3.19, 3.16 and 3.15: the model is fitted to DC
-sweeps that carry static self-heating (review finding DC-2), so the agreement row has a figure
-at slow_cold alone (0.96 dB). The simulator floor of the upconvert bench (own row, -128 dBm) is
--112.4 dBm at fast_hot, set by the thermal step of the limiter when the LO starts, then the
-quad's and the followers' (`doc/failures.md`, with three recorded attempts). Every first
-iteration of the operating point still ends in gmin stepping (review finding DC-7,
-`doc/design_review.rst`). The linear pair is rejected at two crossings outside CI, fast_hot at
-3.0 V and ff with worst-case passives (section Crossings). Each of these stands in
-`signoff/pending`.
+simulator floor of the upconvert bench (own row, -128 dBm) is -112.9 dBm at fast_hot, set by
+the thermal step of the limiter when the LO starts, then the quad's and the followers'
+(`doc/failures.md`, with three recorded attempts). The triplet's droop row misses at slow_cold
+(section Triplet point). The LO leakage's power mean stays over -44 dBm in the linear range at
+tt and fast_hot. In `make mismatch` some samples at slow_cold give no OIP3, because mismatch
+moves one IM3 slope past 3.3 (datasheet, section Mismatch). At the crossing of ff with
+worst-case passives the linear pair gives no OIP3, near a cubic null (section Crossings). Every
+first iteration of the
+operating point still ends in gmin stepping (review finding DC-7, `doc/design_review.rst`).
+Each of these stands in `signoff/pending`.
 
 ### Crossings
 
@@ -193,37 +201,44 @@ two-tone benches, and the drawn cells' own benches at both supplies.
 
 | row | limit | slow_cold, 3.6 V | fast_hot, 3.0 V | ss, best-case passives | ff, worst-case passives |
 |---|---|---|---|---|---|
-| conversion gain, lower of both ranges | >= -1 dB | 4.22 dB | 3.93 dB | 4.35 dB | 3.81 dB |
-| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.43 dBm (3.23, 3.18) | rejected (3.34, 3.30) | +4.68 dBm (3.07, 3.06) | rejected (3.67, 3.45) |
-| low-power OIP3 | >= -11 dBm | -6.13 dBm | -1.73 dBm | -4.93 dBm | -2.88 dBm |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.43 to 1.30 V | 0.318 to 1.23 V (see below) | 0.39 to 1.33 V | 0.328 to 1.26 V (see below) |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.44 to 1.36 V | 0.43 to 1.23 V | 0.47 to 1.35 V | 0.34 to 1.435 V |
-| bias start-up | <= 10 us | 0.38 us | 0.53 us | 0.46 us | 0.50 us |
-| triplet transconductance | >= 90 mS | 136 mS | 164 mS | 161 mS | 138 mS |
+| conversion gain, lower of both ranges | >= -1 dB | 4.21 dB | 3.93 dB | 4.33 dB | 3.82 dB |
+| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.41 dBm (3.25, 3.17) | +9.64 dBm (3.26, 3.22) | +4.66 dBm (3.07, 3.06) | rejected (3.64, 3.47) |
+| low-power OIP3 | >= -11 dBm | -6.15 dBm | -1.72 dBm | -4.97 dBm | -2.85 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.43 to 1.29 V | 0.369 to 1.23 V | 0.345 to 1.32 V | 0.323 to 1.26 V (see below) |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.45 to 1.36 V | 0.43 to 1.23 V | 0.47 to 1.35 V | 0.345 to 1.43 V |
+| bias start-up | <= 10 us | 0.35 us | 0.52 us | 0.44 us | 0.49 us |
+| triplet transconductance | >= 90 mS | 136 mS | 164 mS | 160 mS | 138 mS |
 | outer tail current, low-power | <= 1 % | 0.013 % | 0.014 % | 0.013 % | 0.014 % |
-| LO swing at the quad bases | >= 0.25 V | 0.37 V | 0.32 V | 0.37 V | 0.32 V |
-| simulator floor | <= -128 dBm | -114.9 dBm | -112.8 dBm | -112.2 dBm | -115.9 dBm |
+| LO swing at the quad bases | >= 0.25 V | 0.36 V | 0.32 V | 0.37 V | 0.32 V |
+| simulator floor | <= -128 dBm | -112.8 dBm | -112.9 dBm | -112.6 dBm | -116.7 dBm |
 
-The drawn cells' own rows, at slow_cold and fast_hot each at 3.0 and 3.6 V, gave a quad
-conversion of -5.51 to -5.17 dB, a triplet gm droop of -2.91 to -1.09 dB and a tail ratio of
-1.116, all met.
+The drawn cells' own benches of quad conversion, triplet droop and tail ratio, at slow_cold and
+fast_hot each at 3.0 and 3.6 V, gave a quad conversion of -5.51 to -5.17 dB and a tail ratio of
+1.116, both met, and a triplet gm droop of -3.32 to -0.99 dB, which misses at slow_cold at
+either supply as in CI (section Triplet point).
 
-The figures come from `make crossings` on the netlists of commit 7bbfe93 (the tracked triplet
-with shared resistors, extracted, and the sign-off options `klu rshunt=1e11 gmin=1e-10
-gminfactor=2`), run with `CROSSING_JOBS=8` on an otherwise idle machine. The supply crossings
-took 4 min 34 s and 3 min 35 s of wall time (13.4 and 10.6 min of CPU time), and the passives
-crossings 3 min 52 s (21.7 min of CPU time). The drawn cells' runs came after them.
+The figures come from `make crossings` on the netlists of commit c958b40 (extracted, with the
+sign-off options), run with `CROSSING_JOBS=4` beside `make rotated`. The supply crossings took
+6 min 44 s and 5 min 18 s of wall time (18.1 and 15.8 min of CPU time), and the passives
+crossings 10 min 53 s (41.0 min of CPU time, including the two-tone at 3.0 V that the row
+`oip3_linear_low_supply` adds to every corner given). The drawn cells' runs came after them.
 
-Two crossings fail. At fast_hot and 3.0 V and at ff with worst-case passives the linear pair is
-rejected, with the IM3 slope above 3.3 on the lower side, so the bench prints neither OIP3 nor
-gain nor VCE there. The VCE in those two cells was read from the same runs' raw files with
-`python3 -m gadmix_measure.vce range twotone_lo.raw twotone_hi.raw --dir RUN`: 0.318 V at
-fast_hot and 3.0 V, under the 0.35 V that review finding LS-1 asks (the earlier triplet gave
-0.334 V), and 0.328 V at ff with worst-case passives. The earlier triplet read 3.12 and 3.08 at
-fast_hot and 3.0 V, and was rejected at ff with worst-case passives from the other side (2.63
-and 2.72). No run has isolated the cause of the rise yet. Both cases stand in `signoff/pending`
-(`crossings`) until the triplet point or the tail law is mended and the fast_hot 3.0 V case is
-kept as a row.
+At fast_hot and 3.0 V the linear pair is accepted again: the quad bases sit 55 mV lower in the
+linear range (eight sink units, not six), the quad keeps 0.38 V, and the lowest VCE, 0.369 V,
+belongs to the limiter's tail reference. The case is now the CI row `oip3_linear_low_supply`.
+With ss and best-case passives the same reference comes to 0.345 V, and the limiter units at
+ff with worst-case passives to 0.323 V; both clear the 0.3 V limit.
+
+At ff with worst-case passives the linear pair is still rejected. Delay-rotated runs of that
+crossing (the three linear benches of `make rotated` at that corner, a scratch configuration
+that adds the corner to `benches/rotated.toml`) split it: the fundamentals' leakage lies only
+3.5 dB under the lower IM3 at -35 dBm and pulls the plain slope up by about 0.13, but the IM3
+itself rises at 3.51 and 3.36 dB/dB. The triplet sits near a cubic null there: the IM3 at
+-35 dBm is -109.0 and -106.8 dBm, and the rotated OIP3 is +10.9 dBm, far above the limit, but
+the pair gives no figure. With the earlier triplet the same crossing was rejected from the
+other side (2.63 and 2.72). Its lowest linear VCE, read from the raw files with `python3 -m
+gadmix_measure.vce range twotone_lo.raw twotone_hi.raw --dir RUN`, is 0.3225 V, in the limiter
+units at the LO's swing. This crossing stands in `signoff/pending` (`crossings`).
 
 ## How it works
 
@@ -238,7 +253,7 @@ null. An npn13G2's own emitter resistance (28.5 ohm at 27 C for one unit) moves 
 carrying most of every unit's degeneration, the skew is mostly a ratio of rppd, and each pair's
 R_E I / V_T holds within 12 % of its tt value (table below), so every corner sits at nearly the
 same point of the curve. The point was set on the two-tone benches with the slope near 3.2 at every
-corner (3.15 to 3.23 extracted). The triplet's gm then has one broad maximum, with no ripple, both on the
+corner (3.14 to 3.23 extracted). The triplet's gm then has one broad maximum, with no ripple, both on the
 specified DC sweep and on the isothermal one that `gm_sweep` runs beside it.
 
 The tails are rows of unit cells, each an npn13G2 over its own rppd, mirrored from identical
@@ -256,8 +271,10 @@ tail collectors sit about a VBE up whatever the supply, and an off tail's collec
 below 1.5 V. The quad-base DC level comes from a divider between the limiter collector (a
 quarter of the conductance, so a static LO still steers the quad), VCC and a 3 VBE diode node.
 It moves at about half the supply slope and with the VBE, which splits the voltage from the
-outputs down to the triplet emitters between quad and triplet. A PTAT sink of 0.3 mA a side
-lowers the quad bases in the linear range, where the outputs sit 0.9 V lower. `make dc-levels`
+outputs down to the triplet emitters between quad and triplet. A PTAT sink of 0.4 mA a side
+lowers the quad bases in the linear range, where the outputs sit 0.9 V lower. It leaves the quad
+0.38 V at fast_hot and 3.0 V with the -25 dBm tones; at 0.3 mA the quad came down to 0.32 V
+there and its IM3 rose 5 dB, which rejected the linear pair. `make dc-levels`
 writes the operating points at the supply and temperature extremes in both ranges to
 `doc/dc_levels.md`.
 
@@ -274,23 +291,31 @@ the I^2 R that the balanced pair left in the devices. The units settle thermally
 time constant, which moves the LO's phase and amplitude through the FFT window and leaks every
 output tone into its neighbouring bins, where the IM3 products are read. Eight units a side
 quarter the temperature step of the first two-unit pair, and the supply-independent tail takes
-away the extra step that 3.6 V used to bring. The PTAT bias cell has a delta-VBE core on cascoded sg13_hv mirrors
-and a start-up that kicks both the gate and the cascode line.
+away the extra step that 3.6 V used to bring. The PTAT bias cell has a delta-VBE core of four npn13G2 against 32 on cascoded sg13_hv mirrors
+and a start-up that kicks both the gate and the cascode line. The kit draws each instance's
+emitter area alone, whatever its Nx, so the core's many units are there for matching. The
+bias current's sigma is 2.6 %, where one unit against eight gave 5.4 % (100 operating-point
+samples at tt, schematic bias cell).
 
 ## Model
 
 `model/gadmix_model.va` is a Verilog-A model for OpenVAF: the triplet as three tanh pairs with
-their tails, offsets and emitter resistance, the range pin turning the outer tails off, a
-smooth tanh LO commutating the current, and a single-pole load. The command
+their tails, offsets and emitter resistance, the range pin turning the outer tails off, an IF
+input whose capacitance rises with the signal, the quad's own conversion and cubic, a smooth
+tanh LO commutating the current, and a single-pole load. The command
 `python3 -m gadmix_measure.model` takes every parameter from block runs at the corner being
-simulated (tails, the triplet's DC transfer, the IF input, the LO drive and the load with the
-quad), then runs the model through the two-tone benches' own source, load and measurement.
-Three benches use it: `model` (also the extracted transistors' linear two-tone, for the
-agreement row), `model_figures` (linear OIP3 and both ranges' P1dB, in CI) and `model_sweep`
-(OIP3 against level and compression, `make model-sweeps`). The planted fault
+simulated, then runs the model through the two-tone benches' own source, load and measurement.
+The triplet is fitted with self-heating off, because its units are isothermal at 1 GHz while a
+DC sweep heats the small outer units. Its third-order term at the test levels comes from the
+triplet alone at 1 GHz behind the benches' source, and the quad's from the core with tones
+injected at the quad's emitters. No parameter comes from the mixer's two-tone. Two benches use the
+model: `model` in CI (the model's linear OIP3 and both ranges' P1dB, and the extracted
+transistors' linear two-tone for the agreement row) and `model_sweep` (OIP3 against level,
+compression and the low-power agreement, `make model-sweeps`). The planted fault
 `tests/faults/outer_reference_ratio.patch` sizes half of the bias cell's outer reference mirror
-at 10 units in place of 20, and the model's linear P1dB row catches it at slow_cold (-8.7 dBm
-against -7.6 dBm). The datasheet describes the model and its parameters at each corner.
+at 10 units in place of 20, and the model's linear OIP3 row catches it, because the model's IM3
+slopes leave the window (3.50 and 3.49 at slow_cold). The datasheet describes the model and its
+parameters at each corner.
 
 ## Layout
 
@@ -298,8 +323,9 @@ against -7.6 dBm). The datasheet describes the model and its parameters at each 
 rppd PCell, reading the unit counts and sizes from the generated netlists, and writes
 `build/gds/CELL.gds` (`make layout`). Every unit's substrate ring is contacted, and the rings
 form the ground mesh. Each cell has a configuration of kind analog in `signoff/` with DRC, LVS,
-capacitance extraction and one row on the cell alone, and `signoff/gadmix.toml` simulates the
-extracted netlists in every mixer bench. `layout/rules.py` measures LU.b and the wide-line
+capacitance extraction and its own rows on the cell alone, one of which only the drawn
+capacitance moves, and `signoff/gadmix.toml` simulates the extracted netlists in every mixer
+bench. `layout/rules.py` measures LU.b and the wide-line
 spacing rules on every drawn cell (`make rules`). The planted layout fault,
 `tests/faults/triplet_collector.patch`, moves one centre unit to the other collector line and
 is caught by LVS.
@@ -340,12 +366,13 @@ and on LOB).
 | `make self-heating` | the upconvert floor bins, gain and LO swing with self-heating switched off one cell at a time (`CORNER`), `build/self_heating/CORNER/table.md` |
 | `make rotated` | the delay-rotated two-tone runs of both ranges (`CORNER`, a comma list), IM3 without the fundamentals' leakage, `build/rotated/CORNER/rotated.md` |
 | `make crossings` | the crossings outside CI, logs in `build/crossings/` |
-| `make model-sweeps` | the model's OIP3 against input level and compression in both ranges at the three corners, CSV files and run times in `build/model_sweep/` |
+| `make model-sweeps` | the model's OIP3 against input level and compression in both ranges at the three corners, and the low-power two-tone of model and transistors, CSV files and run times in `build/model_sweep/` |
+| `make mismatch` | 20 fixed-seed mismatch samples of the linear two-tone at slow_cold: mean, sigma and worst sample of OIP3 and gain, and the samples whose IM3 slope is rejected, in `build/mismatch/` |
 | `make plots` | the datasheet's curves, `doc/*.png`, from a sign-off run (`SIGNOFF_RUN`, default `build/signoff/gadmix`) and the model sweeps |
 
 The project needs the `signoff` command, ngspice 45, OpenVAF (`openvaf`), KLayout's Python
 module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, `make` and
-`patch`; `make plots` also needs matplotlib. `signoff` is the
+`patch`; `make plots` also needs matplotlib 3.7 or later, which it installs where it is missing. `signoff` is the
 project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which `make test` prints first.
 
@@ -364,34 +391,34 @@ means that everything that failed is on the pending list, which `make test` prin
 
 ## Run times
 
-Wall time of one run at tt inside the `.ci/run` of commit 636d068, with up to eight runs
+Wall time of one run at tt inside the `.ci/run` of commit c958b40, with up to eight runs
 sharing eight cores and one ngspice thread each (KLU solver), taken from the run folders' file
 times:
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each, 1 ps step) | 309 s, 255 s |
-| model (block runs, model two-tone and the transistors' linear two-tone) | 316 s |
-| upconvert (two 12 ns runs, 1 ps step) | 267 s |
-| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 86 s |
-| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 35 s (40.5 s the mean of all 60) |
-| supply (5 ps step) | 36 s |
-| model_figures (block runs, model two-tone and both compression sweeps) | 39 s |
-| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 23 s, 15 s, 6 s, 2 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each, 1 ps step) | 358 s, 343 s |
+| twotone_linear at fast_hot and 3.0 V (the row oip3_linear_low_supply) | 282 s |
+| model (block runs, model two-tone and compression, beside the transistors' linear two-tone) | 303 s (blocks 289 s, transistors 302 s) |
+| upconvert (two 12 ns runs, 1 ps step) | 347 s |
+| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 111 s |
+| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 49 s (47.6 s the mean of all 60) |
+| supply (5 ps step) | 35 s |
+| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 28 s, 44 s, 8 s, 4 s |
 
 The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
-60 leakage samples, the model benches and both planted circuit faults, and the three drawn
-cells with the planted layout fault) took 17 min 53 s of wall time and 110.7 min of CPU time
-(user 110.0 min, sys 0.7 min) on this 8-core machine, with an empty HOME and nothing else
-running; the gadmix specification rows took 924 s of it and the two circuit faults 56 s. A
-2-core machine would need about 56 minutes. The CI of commit b3d9ddd took 205.3 CPU minutes on
-the same machine. Two changes halved the mixer runs (`doc/failures.md`): the 12 ns runs take a
-1 ps step limit instead of 0.5 ps, and every two triplet units share one rppd, which halves the
-triplet's resistors and emitter nodes in the extracted netlist.
+60 leakage samples and the fast_hot 3.0 V two-tone, the model bench and both planted circuit
+faults, and the three drawn cells with their rows and the planted layout fault) took 21 min
+25 s of wall time and 145.7 min of CPU time (user 145.0 min, sys 0.7 min) on this 8-core
+machine, with an empty HOME and nothing else running; the gadmix specification rows took
+1136 s of it and the two circuit faults 53 s. A 2-core machine would need about 73 minutes.
+The first CI of the model's 1 GHz block runs, with a second model bench for the model's own rows
+and the planted bias fault on one of them, took 186.1 CPU minutes (commit 2009542,
+`doc/failures.md`).
 
 The range-step, leakage and supply runs were shortened earlier from 10 ps, 1 ps and 1 ps steps
 at reltol 1e-4: each bench's comment gives the comparison runs behind its step.
-`make model-sweeps` was not run on the new limiter or the tracked triplet; on commit 55e7af5
-it took 1 min 45 s of wall time. `make` in a fresh clone of commit 1dc7660 with an empty HOME
+`make model-sweeps` on the netlists of commit c958b40 took 7 min 6 s of wall time (28.4 min of
+CPU time) for the three corners side by side. `make` in a fresh clone of commit 1dc7660 with an empty HOME
 drew the three cells, ran both typical two-tone benches side by side and printed their table in
 5 min 5 s of wall time.

@@ -383,6 +383,17 @@ The behavioural check of the two-tone measurement failed at the 1 ps step: its o
 high. Its deck now sets vntol=1e-9. In the mixer's decks the same setting changed the iteration
 count by about 1 %, so their Newton error sits far inside it.
 
+## CI over its CPU aim with the model's 1 GHz block runs
+The model's new block runs (the triplet alone at 1 GHz, the core with tones injected at the
+quad's emitters, the IF admittance at 17 DC inputs in each range) take about 290 s a corner.
+`.ci/run` of commit 2009542 took 186.1 CPU minutes, because two benches made them at every
+corner (`model` for the agreement row, `model_figures` for the model's own rows) and the planted
+bias fault ran `model_figures` again at all three corners. Now one bench, `model`, gives every
+model row, and the planted fault is caught by the outer pair's skew row, whose bench takes a
+minute a corner; the model's linear pair is still rejected under the fault. `.ci/run` of commit
+c958b40 took 145.7 CPU minutes and gave the same figures. Both runs hold the fast_hot 3.0 V
+two-tone row.
+
 ## Linear pair rejected at the fast_hot 3.0 V crossing
 `make crossings` on the tracked triplet (netlists of commit 7bbfe93) rejected the linear pair at
 fast_hot and 3.0 V (IM3 slopes 3.34 and 3.30) and at ff with worst-case passives (3.67 and
