@@ -510,6 +510,11 @@ ISOTHERMAL = ("alterparam npn13g2 selft = 0", "reset")
 ADMITTANCE_OFFSETS = tuple(round(0.0125 * step, 4) for step in range(-8, 9))
 ADMITTANCE_HZ = 1.05e9
 
+# the fitted IF input of each range: quantity, printed unit and scale, and each range's name suffix
+INPUT_QUANTITIES = {"resistance": ("ohm", 1.0), "capacitance": ("ff", 1e15), "rise": ("ff", 1e15),
+                    "width": ("mv", 1e3)}
+INPUT_SUFFIXES = {"linear": "", "lowpower": "_lowpower"}
+
 
 def offset_name(offset):
     return f"{offset:g}"
@@ -663,8 +668,7 @@ def block_parameters(runner, temperature_c, area_ratio):
         "outer_tail_a": tails["linear"]["outer_a"],
         "outer_tail_b": tails["linear"]["outer_b"],
         **{f"if_{quantity}{suffix}": network[name][quantity]
-           for name, suffix in (("linear", ""), ("lowpower", "_lowpower"))
-           for quantity in ("resistance", "capacitance", "rise", "width")},
+           for name, suffix in INPUT_SUFFIXES.items() for quantity in INPUT_QUANTITIES},
     })
     extra = {"fit_rms_pct": 100 * rms, "lo_base_amplitude_v": bases,
              "input_fit_spread_pct": 100 * input_spread,
@@ -879,14 +883,8 @@ def printed_parameters(parameters):
         "offset_outer_b_mv": 1e3 * parameters["offset_outer_b"],
         "emitter_resistance_centre_ohm": parameters["emitter_resistance_centre"],
         "emitter_resistance_outer_ohm": parameters["emitter_resistance_outer"],
-        "if_resistance_ohm": parameters["if_resistance"],
-        "if_capacitance_ff": 1e15 * parameters["if_capacitance"],
-        "if_rise_ff": 1e15 * parameters["if_rise"],
-        "if_width_mv": 1e3 * parameters["if_width"],
-        "if_resistance_lowpower_ohm": parameters["if_resistance_lowpower"],
-        "if_capacitance_lowpower_ff": 1e15 * parameters["if_capacitance_lowpower"],
-        "if_rise_lowpower_ff": 1e15 * parameters["if_rise_lowpower"],
-        "if_width_lowpower_mv": 1e3 * parameters["if_width_lowpower"],
+        **{f"if_{quantity}{suffix}_{unit}": scale * parameters[f"if_{quantity}{suffix}"]
+           for suffix in INPUT_SUFFIXES.values() for quantity, (unit, scale) in INPUT_QUANTITIES.items()},
         "lo_resistance_ohm": parameters["lo_resistance"],
         "lo_gain": parameters["lo_gain"],
         "load_resistance_ohm": parameters["load_resistance"],
