@@ -50,8 +50,11 @@ xqs1 refm refm GND GND npn13G2 Nx=1
 xcs REFB GND cap_cmim w=10u l=10u
 xqr ref_c REFB ref_e GND npn13G2 Nx=1 ; 0.5 mA through 1.55 kohm at tt
 xrr ref_e GND GND rppd w=2u l=12u
-* The cascode from the 3 VBE node holds the reference below VCE 1.5 V at 3.6 V.
-xmcr ref_d BASE3 ref_c GND sg13_hv_nmos w=100u l=0.5u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u
+* The cascode from the 3 VBE node holds the reference below VCE 1.5 V at 3.6 V. The
+* reference keeps V(BASE3) - VGS - V(ref_e), which is least hot at 3.0 V with slow MOS, so
+* the cascode runs near threshold (400 um at the thick-oxide minimum length of 0.45 um)
+* to leave 0.41 V there.
+xmcr ref_d BASE3 ref_c GND sg13_hv_nmos w=400u l=0.45u ng=40 as=84.8p ad=83.6p ps=490.4u pd=481.8u
 xmpr ref_d ref_d VCC VCC sg13_hv_pmos w=100u l=1u ng=10 as=22.8p ad=19.0p ps=129.5u pd=103.8u
 xmpo TG ref_d VCC VCC sg13_hv_pmos w=400u l=1u ng=40 as=84.8p ad=83.6p ps=490.4u pd=481.8u ; four times the reference
 
