@@ -393,9 +393,9 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
        whatever its Nx, so only the instance count helps: the core's part of the reference's
        sigma falls from 5.4 % to 2.6 % (100 operating-point samples at tt, schematic bias cell).
        Start-up still settles in under 0.5 us at the three corners. ``make mismatch`` on the
-       netlists of commit c958b40 gives linear OIP3 at slow_cold a sigma of 0.17 dB and a worst
+       netlists of commit 81e8432 gives linear OIP3 at slow_cold a sigma of 0.17 dB and a worst
        sample of +3.98 dBm over 14 samples; the other 6 of 20 give no OIP3, because mismatch
-       tilts one IM3 slope to 3.32 to 3.37 (``oip3_mismatch_slopes`` in ``signoff/pending``).
+       tilts one IM3 slope to 3.34 to 3.39 (``oip3_mismatch_slopes`` in ``signoff/pending``).
      - ``make mismatch`` (20 samples of the linear two-tone at slow_cold, figures in the
        datasheet); ``startup`` at every corner
    * - DC-10
@@ -417,7 +417,8 @@ OIP3 reads at every corner, and each stands in ``signoff/pending`` until then.
        took 110.7 CPU minutes on an idle 8-core machine, again with no row or sample cut. The
        model's 1 GHz block runs and the fast_hot 3.0 V row took it to 186.1 (commit 2009542);
        one model bench for every model row and the planted bias fault on the skew row brought
-       it to 145.7 (commit c958b40), on the same idle machine.
+       it to 145.7 (commit c958b40), on the same idle machine. With the two-tone of the row
+       ``vce_min_linear_slow_hot`` added, ``.ci/run`` of commit 81e8432 took 142.0 CPU minutes.
      - the README's run times
 
 Review of the LO start
@@ -445,10 +446,10 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
        rejected (slopes 3.34 and 3.30). Self-heating off and delay rotation left the slopes
        where they were; 55 mV less on the quad bases brought them to 3.26 and 3.22 at
        +9.65 dBm (``doc/failures.md``). The LO buffer now sinks 0.4 mA, not 0.3 mA, from each
-       quad base in the linear range. The quad keeps 0.38 V and the lowest VCE is now the
-       limiter's tail reference at 0.369 V; the triplet keeps 0.59 V. The row reads +9.64 dBm in
-       the CI of commit c958b40, and every other crossing holds but ff with worst-case passives,
-       where the triplet sits near a cubic null (``crossings`` in ``signoff/pending``).
+       quad base in the linear range. The quad keeps 0.380 V, the lowest VCE there, and the
+       triplet 0.59 V. The row reads +9.64 dBm in the CI of commit 81e8432, and every other
+       crossing holds but ff with worst-case passives, where the triplet sits near a cubic null
+       (``crossings`` in ``signoff/pending``).
      - the row ``oip3_linear_low_supply`` (fast_hot at 3.0 V) in CI; ``make crossings``,
        README section Crossings
    * - LS-2
@@ -456,7 +457,7 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
        from the IF's own start.
      - minor
      - None needed for the row; the rotated figures are kept beside the plain ones when the
-       triplet changes. ``make rotated`` on the netlists of commit c958b40: the signed OIP3 lies
+       triplet changes. ``make rotated`` on the netlists of commit 81e8432: the signed OIP3 lies
        within 0.23 dB of the rotated one and each IM3 within 0.58 dB (fast_hot, -25 dBm) at
        every corner, with the rotated slopes at 3.18 to 3.23 (README, section IM3 read by delay
        rotation).
@@ -466,7 +467,7 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
        samples' power mean, so a redraw of the samples can lose the margin.
      - moderate
      - Open in the linear range at tt and fast_hot (power means -42.2 and -40.4 dBm in the CI of
-       commit c958b40); the low-power range and slow_cold lie at -44.3 dBm or under. The power
+       commit 81e8432); the low-power range and slow_cold lie at -44.3 dBm or under. The power
        means are printed beside the worst samples in the README. Split by cell at
        fast_hot (mismatch left on in one cell at a time), the triplet carries about half of the
        linear range's power and more of the low-power range's, the tails and the quad the rest,
@@ -480,7 +481,7 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
        cold, and from the PTAT tails.
      - serious
      - DC-3's fix: each pair's R_E I / V_T now holds within 12 % of tt. Linear OIP3 at slow_cold
-       is +4.29 dBm (CI of commit c958b40); three attempts toward +5 dBm are in ``doc/failures.md``. A flatter tail
+       is +4.29 dBm (CI of commit 81e8432); three attempts toward +5 dBm are in ``doc/failures.md``. A flatter tail
        law is not tried yet.
      - ``twotone_linear`` at slow_cold; ``triplet_skew`` rows
    * - LS-5
@@ -494,8 +495,13 @@ supply crossings and delay-rotated runs. The rows marked open stand in ``signoff
        The IF input capacitance follows the input (fitted at 17 DC offsets in each range). The
        quad, with the triplet quiet and IF tones injected at its emitters, gives its own cubic
        and its conversion in each range. The model two-tones run at reltol 1e-10, since at 1e-7
-       the IM3 at -35 dBm read 1 dB off. The model's linear OIP3 lies within 0.26 dB of the
-       transistors' at every corner (CI of commit c958b40), and the low-power within 0.41 dB
+       the IM3 at -35 dBm read 1 dB off. The model's linear OIP3 lies within 0.25 dB of the
+       transistors' at every corner (CI of commit 81e8432), and the low-power within 0.41 dB
        (``make model-sweeps`` on the same netlists).
      - ``model_oip3_agreement`` at every corner; ``make model-sweeps`` for the low-power
        range
+   * - LS-6
+     - Slow transistors at 3.0 V and 85 C left the limiter's tail reference at VCE 0.276 V.
+     - moderate
+     - Its cascode is four times as wide, at minimum length: 0.403 V.
+     - row ``vce_min_linear_slow_hot``; ``make dc-levels``

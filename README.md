@@ -33,49 +33,51 @@ curves. What is not met stands in `signoff/pending`.
 | row | limit | extracted tt | slow_cold | fast_hot | model tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
 | conversion gain, one tone, lower of both ranges (function rows) | >= -1 dB | 4.05 dB | 4.10 dB | 4.03 dB | | | |
-| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.95 dBm | +4.29 dBm | +10.72 dBm | +7.69 dBm | +4.07 dBm | +10.52 dBm |
-| linear OIP3, stretch | >= +6 dBm | +7.95 dBm | +4.29 dBm | +10.72 dBm | | | |
+| linear OIP3, -35 and -25 dBm tones | >= +3 dBm | +7.95 dBm | +4.29 dBm | +10.73 dBm | +7.70 dBm | +4.07 dBm | +10.52 dBm |
+| linear OIP3, stretch | >= +6 dBm | +7.95 dBm | +4.29 dBm | +10.73 dBm | | | |
 | linear OIP3 at fast_hot and 3.0 V (own row) | >= +3 dBm | | | +9.64 dBm | | | |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.22, 3.19 | 3.23, 3.20 | 3.14, 3.14 | 3.24, 3.24 | 3.23, 3.23 | 3.22, 3.21 |
-| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.26 dB | 0.22 dB | 0.21 dB |
-| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.65 dBm | -6.25 dBm | -1.67 dBm | -3.30 dBm | -5.84 dBm | -1.40 dBm |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | 3.22, 3.19 | 3.24, 3.20 | 3.15, 3.14 | 3.24, 3.24 | 3.23, 3.23 | 3.22, 3.21 |
+| model against transistors, linear OIP3 | <= 1.5 dB | | | | 0.25 dB | 0.22 dB | 0.20 dB |
+| low-power OIP3, -40 and -30 dBm tones | >= -11 dBm | -3.65 dBm | -6.25 dBm | -1.67 dBm | -3.30 dBm | -5.83 dBm | -1.40 dBm |
 | IM3 slopes, low-power | 2.7 to 3.3 | 3.00, 2.95 | 3.01, 2.96 | 2.99, 2.95 | | | |
-| linear gain at -35 dBm | >= -1 dB | 8.02 dB | 8.09 dB | 8.11 dB | 8.13 dB | 8.18 dB | 8.22 dB |
+| linear gain at -35 dBm | >= -1 dB | 8.02 dB | 8.09 dB | 8.12 dB | 8.13 dB | 8.18 dB | 8.22 dB |
 | low-power gain at -40 dBm | >= -1 dB | 3.96 dB | 3.99 dB | 3.97 dB | | | |
 | output P1dB, linear (own row) | >= -7.6 dBm | | | | -3.7 dBm | -6.4 dBm | -1.7 dBm |
 | output P1dB, low-power (own row) | >= -21.6 dBm | | | | -13.6 dBm | -16.0 dBm | -11.7 dBm |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.44 to 1.27 V | 0.36 to 1.27 V | 0.41 to 1.25 V | | | |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V | | | |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.45 to 1.27 V | 0.48 to 1.27 V | 0.41 to 1.25 V | | | |
+| lowest VCE, linear two-tone, slow_cold at 3.0 V and 85 C (own row) | >= 0.3 V | | 0.403 V | | | | |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.47 to 1.27 V | 0.50 to 1.30 V | 0.43 to 1.43 V | | | |
 | LO leakage, worst of 20 samples, linear (power mean) | <= -32 dBm | -37.4 dBm (-42.2) | -39.5 dBm (-44.3) | -35.4 dBm (-40.4) | | | |
 | LO leakage, worst of 20 samples, low-power (power mean) | <= -32 dBm | -40.6 dBm (-46.3) | -42.9 dBm (-48.2) | -38.8 dBm (-44.7) | | | |
 | supply current, linear | <= 36 mA | 33.1 mA | | | | | |
 | supply current, low-power | <= 22 mA | 18.8 mA | | | | | |
-| range-step settling | <= 200 ns | 5.4 ns | 5.0 ns | 5.0 ns | | | |
+| range-step settling | <= 200 ns | 5.4 ns | 5.0 ns | 4.9 ns | | | |
 | bias start-up, 10 ns and 100 us ramps | <= 10 us | 0.46 us | 0.46 us | 0.47 us | | | |
 | outer tail current in the low-power range (own row) | <= 1 % | 0.014 % | 0.013 % | 0.014 % | | | |
 | triplet transconductance at zero input (own row) | >= 90 mS | 148 mS | 134 mS | 166 mS | | | |
 | each pair's R_E I / V_T, centre (own row) | 0.788 to 1.066 | 0.925 | 0.978 | 0.874 | | | |
 | each pair's R_E I / V_T, outer A and B (own rows) | 1.039 to 1.405 | 1.219 | 1.353 | 1.109 | | | |
 | LO swing at the quad bases, peak differential (own row) | >= 0.25 V | 0.344 V | 0.338 V | 0.348 V | | | |
-| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.4 dBm | -117.8 dBm | -112.9 dBm | | | |
+| simulator floor, 13.9 and 14.2 GHz bins (own row) | <= -128 dBm | -114.7 dBm | -118.0 dBm | -112.9 dBm | | | |
 
-The figures come from `.ci/run` in a fresh clone of commit c958b40 on this machine, with an
+The figures come from `.ci/run` in a fresh clone of commit 81e8432 on this machine, with an
 empty HOME, with all 60 leakage samples run; the model's low-power OIP3 comes from `make
 model-sweeps` on the same netlists. Each leakage cell gives the worst of 20 samples and, in
-parentheses, the power mean of the 20. The bias core's new units drew every mismatch sample
-afresh. The power means lie at or under -44 dBm in the low-power range at every corner and in
-the linear range at slow_cold, but not in the linear range at tt and fast_hot, where a new draw
-of the samples would cross -32 dBm about one time in 40 and one time in six (`doc/failures.md`,
-with the leakage split by cell). The lowest linear VCE at slow_cold and at fast_hot and 3.0 V is the
-limiter's tail reference, a DC device. signoff's table marks the extracted figures "met on the
-schematic"; each run folder's `cells.spice` holds the three drawn cells as extracted by Magic.
+parentheses, the power mean of the 20. The power means lie at or under -44 dBm in the low-power
+range at every corner and in the linear range at slow_cold, but not in the linear range at tt
+and fast_hot, where a new draw of the samples would cross -32 dBm about one time in 40 and one
+time in six (`doc/failures.md`, with the leakage split by cell). The lowest linear VCE belongs
+to the limiter's units at tt and fast_hot, to the quad at fast_hot and 3.0 V (0.380 V), and to
+the limiter's tail reference, a DC device, at slow_cold (0.478 V) and at slow_cold's process at
+3.0 V and 85 C (0.403 V). signoff's table marks the extracted figures "met on the schematic";
+each run folder's `cells.spice` holds the three drawn cells as extracted by Magic.
 
 ### Triplet point
 
 The outer pairs' skew now comes from rppd, so it follows the PTAT tails over corners. The
 `triplet_skew` bench fits each pair's emitter resistance as the model's block runs do, but on
 DC sweeps with self-heating off in every npn13G2, and prints R_E I / V_T with each pair's own
-tail (`.ci/run` of commit c958b40, extracted):
+tail (`.ci/run` of commit 81e8432, extracted):
 
 | pair | tt | slow_cold | fast_hot | slow_cold, fast_hot against tt |
 |---|---|---|---|---|
@@ -84,7 +86,7 @@ tail (`.ci/run` of commit c958b40, extracted):
 
 The earlier triplet, whose skew was the small units' own emitter resistance, gave 1.04, 1.21 and
 0.89 for its outer pairs on the same fit (+16 % and -14 %, scratch runs of its schematic). With
-the skew tracking, every corner sits at nearly the same IM3 slope (3.14 to 3.23 on the lower
+the skew tracking, every corner sits at nearly the same IM3 slope (3.15 to 3.24 on the lower
 side), where the earlier triplet spread from 2.86 at fast_hot to 3.15 at slow_cold. At a given
 slope the triplet's intercept current follows its tail current, and the PTAT tails are 29 %
 lower at slow_cold than at tt, so slow_cold stays about 3.6 dB under tt. Linear OIP3 at
@@ -93,7 +95,7 @@ the +6 dBm stretch row; `doc/failures.md` gives the three attempts. The one that
 dBm (schematic) needs outer pairs of 224:8, and each mixer run of it took 1.6 times the CPU time
 (with a resistor on every unit), which on the present CI would mean about 170 CPU minutes, an
 estimate from the run times below. Every IM3 slope lies inside the specification's 2.7 to 3.3,
-but the lower side reaches 3.22 and 3.23 at tt and slow_cold, above the 3.2 that the point aimed
+but the lower side reaches 3.22 and 3.24 at tt and slow_cold, above the 3.2 that the point aimed
 for; a lower slope costs about 0.3 dB of OIP3 for each 0.03 (isothermal sweeps of the triplet,
 scratch runs).
 
@@ -150,30 +152,30 @@ times with the 1.10 GHz tone delayed by 0, 2/3 and 1/3 of its period (turned by 
 degrees), so that every run starts from the same operating point, and sums the complex bins so
 that both fundamentals' leakage cancels. The 0-degree runs are the sign-off benches' own. The
 table gives the linear range from `make rotated CORNER=tt,slow_cold,fast_hot` on the netlists of
-commit c958b40 (extracted), 12 to 15 min of wall time and 28 to 37 min of CPU time a corner with
-three runs at a time, beside `make crossings`.
+commit 81e8432 (extracted), 12 to 17 min of wall time and 33 to 40 min of CPU time a corner with
+three runs at a time, beside `make crossings`, `make model-sweeps` and `make mismatch`.
 
 | corner | tones | side | IM3 plain | IM3 rotated | plain - rotated | leakage |
 |---|---|---|---|---|---|---|
-| tt | -35 dBm | lower, upper | -99.41, -98.94 dBm | -99.24, -98.94 dBm | -0.17, +0.00 dB | -111.55, -116.04 dBm |
-| tt | -25 dBm | lower, upper | -67.23, -67.03 dBm | -66.92, -66.78 dBm | -0.31, -0.25 dB | -95.58, -97.48 dBm |
-| slow_cold | -35 dBm | lower, upper | -92.23, -91.75 dBm | -91.94, -91.58 dBm | -0.29, -0.17 dB | -114.28, -114.90 dBm |
-| slow_cold | -25 dBm | lower, upper | -59.94, -59.78 dBm | -59.80, -59.66 dBm | -0.14, -0.12 dB | -95.69, -96.89 dBm |
-| fast_hot | -35 dBm | lower, upper | -103.90, -103.61 dBm | -103.87, -103.51 dBm | -0.04, -0.10 dB | -109.96, -114.67 dBm |
-| fast_hot | -25 dBm | lower, upper | -72.47, -72.21 dBm | -71.89, -71.75 dBm | -0.58, -0.46 dB | -94.78, -96.95 dBm |
+| tt | -35 dBm | lower, upper | -99.48, -98.94 dBm | -99.25, -98.94 dBm | -0.23, +0.00 dB | -111.67, -115.62 dBm |
+| tt | -25 dBm | lower, upper | -67.24, -67.03 dBm | -66.92, -66.78 dBm | -0.32, -0.25 dB | -95.52, -97.42 dBm |
+| slow_cold | -35 dBm | lower, upper | -92.36, -91.81 dBm | -91.95, -91.58 dBm | -0.41, -0.23 dB | -114.25, -113.40 dBm |
+| slow_cold | -25 dBm | lower, upper | -59.95, -59.78 dBm | -59.80, -59.66 dBm | -0.15, -0.12 dB | -95.15, -96.43 dBm |
+| fast_hot | -35 dBm | lower, upper | -103.93, -103.59 dBm | -103.87, -103.51 dBm | -0.06, -0.08 dB | -109.99, -114.55 dBm |
+| fast_hot | -25 dBm | lower, upper | -72.47, -72.21 dBm | -71.89, -71.75 dBm | -0.58, -0.46 dB | -94.78, -96.94 dBm |
 
 | corner | IM3 slopes, plain | IM3 slopes, rotated | OIP3 plain | OIP3 rotated |
 |---|---|---|---|---|
-| tt | 3.218, 3.191 | 3.232, 3.216 | +7.95 dBm | +7.83 dBm |
-| slow_cold | 3.229, 3.197 | 3.214, 3.192 | +4.29 dBm | +4.23 dBm |
-| fast_hot | 3.144, 3.140 | 3.198, 3.176 | +10.72 dBm | +10.49 dBm |
+| tt | 3.224, 3.191 | 3.233, 3.216 | +7.95 dBm | +7.83 dBm |
+| slow_cold | 3.241, 3.203 | 3.215, 3.192 | +4.29 dBm | +4.23 dBm |
+| fast_hot | 3.146, 3.139 | 3.199, 3.176 | +10.73 dBm | +10.50 dBm |
 
 The signed OIP3 lies within 0.23 dB of the rotated one at every corner, and each side's IM3 within
 0.6 dB of its rotated value. The largest gap is again at fast_hot at -25 dBm (0.58 and 0.46 dB),
 where the IF's own start adds a thermal step in the triplet and the quad besides the limiter's
 (`doc/failures.md`); there the leakage lies 23 to 25 dB under the IM3. With the leakage taken
 out, the IM3 slopes lie at 3.18 to 3.23 at every corner. In the low-power range plain and
-rotated OIP3 agree within 0.18 dB (-3.65 and -3.58 dBm at tt, -6.25 and -6.24 at slow_cold,
+rotated OIP3 agree within 0.18 dB (-3.65 and -3.57 dBm at tt, -6.25 and -6.24 at slow_cold,
 -1.67 and -1.49 at fast_hot), and each IM3 within 0.48 dB.
 
 ### What stays open
@@ -202,42 +204,47 @@ two-tone benches, and the drawn cells' own benches at both supplies.
 | row | limit | slow_cold, 3.6 V | fast_hot, 3.0 V | ss, best-case passives | ff, worst-case passives |
 |---|---|---|---|---|---|
 | conversion gain, lower of both ranges | >= -1 dB | 4.21 dB | 3.93 dB | 4.33 dB | 3.82 dB |
-| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.41 dBm (3.25, 3.17) | +9.64 dBm (3.26, 3.22) | +4.66 dBm (3.07, 3.06) | rejected (3.64, 3.47) |
-| low-power OIP3 | >= -11 dBm | -6.15 dBm | -1.72 dBm | -4.97 dBm | -2.85 dBm |
-| VCE, linear two-tone | 0.3 to 1.5 V | 0.43 to 1.29 V | 0.369 to 1.23 V | 0.345 to 1.32 V | 0.323 to 1.26 V (see below) |
-| VCE, low-power two-tone | 0.3 to 1.5 V | 0.45 to 1.36 V | 0.43 to 1.23 V | 0.47 to 1.35 V | 0.345 to 1.43 V |
+| linear OIP3 (IM3 slopes) | >= +3 dBm | +4.41 dBm (3.25, 3.17) | +9.64 dBm (3.28, 3.22) | +4.66 dBm (3.07, 3.06) | rejected (3.67, 3.49) |
+| low-power OIP3 | >= -11 dBm | -6.15 dBm | -1.71 dBm | -4.97 dBm | -2.85 dBm |
+| VCE, linear two-tone | 0.3 to 1.5 V | 0.43 to 1.29 V | 0.380 to 1.23 V | 0.467 to 1.32 V | 0.322 to 1.26 V (see below) |
+| VCE, low-power two-tone | 0.3 to 1.5 V | 0.45 to 1.36 V | 0.43 to 1.23 V | 0.59 to 1.35 V | 0.345 to 1.43 V |
 | bias start-up | <= 10 us | 0.35 us | 0.52 us | 0.44 us | 0.49 us |
 | triplet transconductance | >= 90 mS | 136 mS | 164 mS | 160 mS | 138 mS |
 | outer tail current, low-power | <= 1 % | 0.013 % | 0.014 % | 0.013 % | 0.014 % |
 | LO swing at the quad bases | >= 0.25 V | 0.36 V | 0.32 V | 0.37 V | 0.32 V |
-| simulator floor | <= -128 dBm | -112.8 dBm | -112.9 dBm | -112.6 dBm | -116.7 dBm |
+| simulator floor | <= -128 dBm | -113.0 dBm | -113.1 dBm | -113.1 dBm | -117.0 dBm |
 
 The drawn cells' own benches of quad conversion, triplet droop and tail ratio, at slow_cold and
 fast_hot each at 3.0 and 3.6 V, gave a quad conversion of -5.51 to -5.17 dB and a tail ratio of
 1.116, both met, and a triplet gm droop of -3.32 to -0.99 dB, which misses at slow_cold at
 either supply as in CI (section Triplet point).
 
-The figures come from `make crossings` on the netlists of commit c958b40 (extracted, with the
-sign-off options), run with `CROSSING_JOBS=4` beside `make rotated`. The supply crossings took
-6 min 44 s and 5 min 18 s of wall time (18.1 and 15.8 min of CPU time), and the passives
-crossings 10 min 53 s (41.0 min of CPU time, including the two-tone at 3.0 V that the row
-`oip3_linear_low_supply` adds to every corner given). The drawn cells' runs came after them.
+The figures come from `make crossings` on the netlists of commit 81e8432 (extracted, with the
+sign-off options), run with `CROSSING_JOBS=4` beside `make rotated` and `make model-sweeps`. The
+supply crossings took 6 min 59 s and 7 min 51 s of wall time (23.0 and 18.9 min of CPU time),
+and the passives crossings 14 min 39 s (46.9 min of CPU time). The drawn cells' runs came after
+them. The rows `oip3_linear_low_supply` and `vce_min_linear_slow_hot` add their linear
+two-tones at 3.0 V and at 3.0 V and 85 C to every corner given, so these runs also cover slow_cold
+at 3.6 V and 85 C (+7.66 dBm, VCE 0.437 to 1.28 V), ss with best-case passives at 3.0 V and
+85 C (+6.69 dBm, VCE 0.399 to 1.25 V) and ff with worst-case passives at 3.0 V, where the
+linear pair is rejected as at 3.6 V (slopes 3.86 and 3.59, VCE 0.380 to 1.23 V).
 
-At fast_hot and 3.0 V the linear pair is accepted again: the quad bases sit 55 mV lower in the
-linear range (eight sink units, not six), the quad keeps 0.38 V, and the lowest VCE, 0.369 V,
-belongs to the limiter's tail reference. The case is now the CI row `oip3_linear_low_supply`.
-With ss and best-case passives the same reference comes to 0.345 V, and the limiter units at
-ff with worst-case passives to 0.323 V; both clear the 0.3 V limit.
+At fast_hot and 3.0 V the linear pair is accepted: the quad bases sit 55 mV lower in the linear
+range (eight sink units, not six), and the quad keeps 0.380 V, the lowest VCE there. The case is
+the CI row `oip3_linear_low_supply`. With ss and best-case passives the lowest linear VCE is the
+limiter's tail reference at 0.467 V, and at ff with worst-case passives the limiter units at
+0.322 V, which clears the 0.3 V limit.
 
 At ff with worst-case passives the linear pair is still rejected. Delay-rotated runs of that
-crossing (the three linear benches of `make rotated` at that corner, a scratch configuration
-that adds the corner to `benches/rotated.toml`) split it: the fundamentals' leakage lies only
-3.5 dB under the lower IM3 at -35 dBm and pulls the plain slope up by about 0.13, but the IM3
+crossing (the 120 and 240 degree linear benches of `make rotated` at that corner, a scratch
+configuration that adds the corner to `benches/rotated.toml`, beside the crossing's own plain
+run, on the netlists of commit 81e8432) split it: the fundamentals' leakage lies only 3.5 dB
+under the lower IM3 at -35 dBm and pulls the plain slopes up by 0.16 and 0.13, but the IM3
 itself rises at 3.51 and 3.36 dB/dB. The triplet sits near a cubic null there: the IM3 at
 -35 dBm is -109.0 and -106.8 dBm, and the rotated OIP3 is +10.9 dBm, far above the limit, but
 the pair gives no figure. With the earlier triplet the same crossing was rejected from the
 other side (2.63 and 2.72). Its lowest linear VCE, read from the raw files with `python3 -m
-gadmix_measure.vce range twotone_lo.raw twotone_hi.raw --dir RUN`, is 0.3225 V, in the limiter
+gadmix_measure.vce range twotone_lo.raw twotone_hi.raw --dir RUN`, is 0.3219 V, in the limiter
 units at the LO's swing. This crossing stands in `signoff/pending` (`crossings`).
 
 ## How it works
@@ -276,14 +283,18 @@ lowers the quad bases in the linear range, where the outputs sit 0.9 V lower. It
 0.38 V at fast_hot and 3.0 V with the -25 dBm tones; at 0.3 mA the quad came down to 0.32 V
 there and its IM3 rose 5 dB, which rejected the linear pair. `make dc-levels`
 writes the operating points at the supply and temperature extremes in both ranges to
-`doc/dc_levels.md`.
+`doc/dc_levels.md`. The least VCE there is 0.411 V, the limiter's tail reference with slow
+transistors at 3.0 V and 85 C.
 
 The LO buffer terminates the LO in 100 ohm, buffers it with emitter followers and limits it in
 one CML pair of eight units a side. The limiter's 5.4 mA tail is a VBE over an rppd, taken from a
 two-diode stack of its own and mirrored into the tail's gate diode, which runs at 2 mA so the
 LO's charge pumping cannot move it. The tail therefore does not follow VCC, and the LO swing at
 the quad bases, a tail current times an rppd load, stays near 0.34 V over supply, temperature
-and the resistor corners. The LO bias sits a PTAT 0.2 V below VCC to keep the limiter above VCE
+and the resistor corners. The reference itself sits under an sg13_hv cascode from the 3 VBE
+node, which holds it under VCE 1.5 V at 3.6 V. It keeps two VBE less the cascode's VGS, least
+hot at 3.0 V with slow MOS, so the cascode is 400 um wide at the thick-oxide minimum length and
+runs near threshold. The LO bias sits a PTAT 0.2 V below VCC to keep the limiter above VCE
 0.3 V when hot.
 
 When the LO starts, the limiter's units lose about 0.6 mW a side, because the loads now take
@@ -391,34 +402,36 @@ means that everything that failed is on the pending list, which `make test` prin
 
 ## Run times
 
-Wall time of one run at tt inside the `.ci/run` of commit c958b40, with up to eight runs
+Wall time of one run at tt inside the `.ci/run` of commit 81e8432, with up to eight runs
 sharing eight cores and one ngspice thread each (KLU solver), taken from the run folders' file
 times:
 
 | bench | time |
 |---|---|
-| twotone_linear, twotone_lowpower (two 12 ns levels each, 1 ps step) | 358 s, 343 s |
-| twotone_linear at fast_hot and 3.0 V (the row oip3_linear_low_supply) | 282 s |
-| model (block runs, model two-tone and compression, beside the transistors' linear two-tone) | 303 s (blocks 289 s, transistors 302 s) |
-| upconvert (two 12 ns runs, 1 ps step) | 347 s |
-| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 111 s |
-| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 49 s (47.6 s the mean of all 60) |
-| supply (5 ps step) | 35 s |
-| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 28 s, 44 s, 8 s, 4 s |
+| twotone_linear, twotone_lowpower (two 12 ns levels each, 1 ps step) | 303 s, 300 s |
+| twotone_linear at fast_hot and 3.0 V (the row oip3_linear_low_supply) | 298 s |
+| twotone_linear at slow_cold, 3.0 V and 85 C (the row vce_min_linear_slow_hot) | 281 s |
+| model (block runs, model two-tone and compression, beside the transistors' linear two-tone) | 358 s (block runs 310 s, model runs 19 s, transistors 356 s) |
+| upconvert (two 12 ns runs, 1 ps step) | 312 s |
+| range_step (two 60 ns and two 300 ns runs, 100 ps step) | 113 s |
+| lo_leakage, one mismatch sample (two 3 ns runs, 2 ps step) | 47 s (43.7 s the mean of all 60) |
+| supply (5 ps step) | 37 s |
+| gm_sweep (four sweeps), triplet_skew, startup, tail_off | 36 s, 56 s, 8 s, 3 s |
 
 The whole `.ci/run` (packages, layout, rule script, pytest, the mixer at three corners with
-60 leakage samples and the fast_hot 3.0 V two-tone, the model bench and both planted circuit
-faults, and the three drawn cells with their rows and the planted layout fault) took 21 min
-25 s of wall time and 145.7 min of CPU time (user 145.0 min, sys 0.7 min) on this 8-core
-machine, with an empty HOME and nothing else running; the gadmix specification rows took
-1136 s of it and the two circuit faults 53 s. A 2-core machine would need about 73 minutes.
-The first CI of the model's 1 GHz block runs, with a second model bench for the model's own rows
-and the planted bias fault on one of them, took 186.1 CPU minutes (commit 2009542,
-`doc/failures.md`).
+60 leakage samples and the two crossing two-tones of the project's rows, the model bench and
+both planted circuit faults, and the three drawn cells with their rows and the planted layout
+fault) took 20 min 46 s of wall time and 142.0 min of CPU time (user 140.9 min, sys 1.1 min)
+on this 8-core machine, with an empty HOME and nothing else running; the gadmix specification
+rows took 1086 s of it and the two circuit faults 58 s. A 2-core machine would need about
+71 minutes. The run before the row `vce_min_linear_slow_hot` (commit c958b40) took 145.7 CPU
+minutes on the same machine. The first CI of the model's 1 GHz block runs, with a second model
+bench for the model's own rows and the planted bias fault on one of them, took 186.1 CPU minutes
+(commit 2009542, `doc/failures.md`).
 
 The range-step, leakage and supply runs were shortened earlier from 10 ps, 1 ps and 1 ps steps
 at reltol 1e-4: each bench's comment gives the comparison runs behind its step.
-`make model-sweeps` on the netlists of commit c958b40 took 7 min 6 s of wall time (28.4 min of
-CPU time) for the three corners side by side. `make` in a fresh clone of commit 1dc7660 with an empty HOME
+`make model-sweeps` on the netlists of commit 81e8432 took 8 min 57 s of wall time (31.6 min of
+CPU time) for the three corners side by side, beside `make crossings` and `make rotated`. `make` in a fresh clone of commit 1dc7660 with an empty HOME
 drew the three cells, ran both typical two-tone benches side by side and printed their table in
 5 min 5 s of wall time.

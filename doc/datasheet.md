@@ -47,7 +47,7 @@ The IF and LO inputs are meant to be AC coupled. The DC levels come from `doc/dc
 | IF | 1.00 to 1.10 GHz, from a 100 ohm differential source |
 | LO | 13 GHz sine, 0 dBm available from 100 ohm differential |
 | output load | 100 ohm differential, 50 fF a side |
-| supply current | 33.0 mA linear, 18.8 mA low-power (3.3 V, tt) |
+| supply current | 33.1 mA linear, 18.8 mA low-power (3.3 V, tt) |
 
 Conversion gain is the output power into the load over the available power of the source.
 
@@ -57,7 +57,7 @@ Every figure below names the run that made it. Three corners are signed off: tt 
 27 C), slow_cold (ss with worst-case passives and HBTs, 3.0 V, -40 C) and fast_hot (ff with
 best-case passives and HBTs, 3.6 V, 85 C).
 
-- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit c958b40. Its mixer netlist
+- Extracted: the sign-off run, `.ci/run` in a fresh clone of commit 81e8432. Its mixer netlist
   holds the quad, the triplet and the tails as extracted from their drawn layout (capacitance
   only) and the other five cells as schematics. signoff's own table marks these figures "met on
   the schematic"; each run folder's `cells.spice` holds the three drawn cells as extracted by
@@ -79,50 +79,53 @@ outside 2.7 to 3.3 dB/dB, so that the measurement gives no OIP3 for the pair.
 
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.95 dBm | +4.29 dBm | +10.72 dBm |
+| linear OIP3, tones at -35 and -25 dBm | >= +3 dBm | ext | +7.95 dBm | +4.29 dBm | +10.73 dBm |
 | | | sch | +7.70 dBm | +4.27 dBm | +10.07 dBm |
-| | | mod | +7.69 dBm | +4.07 dBm | +10.52 dBm |
-| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | ext | 3.22, 3.19 | 3.23, 3.20 | 3.14, 3.14 |
+| | | mod | +7.70 dBm | +4.07 dBm | +10.52 dBm |
+| IM3 slopes, linear (lower, upper side) | 2.7 to 3.3 | ext | 3.22, 3.19 | 3.24, 3.20 | 3.15, 3.14 |
 | | | mod | 3.24, 3.24 | 3.23, 3.23 | 3.22, 3.21 |
 | low-power OIP3, tones at -40 and -30 dBm | >= -11 dBm | ext | -3.65 dBm | -6.25 dBm | -1.67 dBm |
 | | | sch | -3.69 dBm | -6.16 dBm | -2.05 dBm |
-| | | mod (`make model-sweeps`) | -3.30 dBm | -5.84 dBm | -1.40 dBm |
-| model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | 0.26 dB | 0.22 dB | 0.21 dB |
-| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 8.02 dB | 8.09 dB | 8.11 dB |
+| | | mod (`make model-sweeps`) | -3.30 dBm | -5.83 dBm | -1.40 dBm |
+| model against transistors, linear OIP3 | <= 1.5 dB | mod, ext | 0.25 dB | 0.22 dB | 0.20 dB |
+| conversion gain, linear, -35 dBm tones | >= -1 dB | ext | 8.02 dB | 8.09 dB | 8.12 dB |
 | | | sch | 6.96 dB | 6.94 dB | 7.05 dB |
 | | | mod | 8.13 dB | 8.18 dB | 8.22 dB |
 | conversion gain, low-power, -40 dBm tones | >= -1 dB | ext | 3.96 dB | 3.99 dB | 3.97 dB |
 | | | sch | 5.14 dB | 5.32 dB | 5.03 dB |
 | conversion gain, one -35 dBm tone, lower of both ranges (function rows) | >= -1 dB | ext | 4.05 dB | 4.10 dB | 4.03 dB |
 | | | sch | 5.18 dB | 5.38 dB | 5.06 dB |
-| VCE of every npn13G2, linear two-tone | 0.3 to 1.5 V | ext | 0.44 to 1.27 V | 0.36 to 1.27 V | 0.41 to 1.25 V |
+| VCE of every npn13G2, linear two-tone | 0.3 to 1.5 V | ext | 0.45 to 1.27 V | 0.48 to 1.27 V | 0.41 to 1.25 V |
 | | | sch | 0.39 to 1.27 V | 0.41 to 1.29 V | 0.36 to 1.26 V |
-| VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.47 to 1.27 V | 0.48 to 1.30 V | 0.43 to 1.43 V |
+| VCE of every npn13G2, low-power two-tone | 0.3 to 1.5 V | ext | 0.47 to 1.27 V | 0.50 to 1.30 V | 0.43 to 1.43 V |
 | | | sch | 0.40 to 1.27 V | 0.43 to 1.31 V | 0.38 to 1.45 V |
 | LO leakage, no IF, worst of 20 mismatch samples (power mean), linear | <= -32 dBm | ext | -37.4 dBm (-42.2) | -39.5 dBm (-44.3) | -35.4 dBm (-40.4) |
 | LO leakage, no IF, worst of 20 mismatch samples (power mean), low-power | <= -32 dBm | ext | -40.6 dBm (-46.3) | -42.9 dBm (-48.2) | -38.8 dBm (-44.7) |
 | supply current at 3.3 V, linear | <= 36 mA | ext | 33.1 mA | | |
 | supply current at 3.3 V, low-power | <= 22 mA | ext | 18.8 mA | | |
-| gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.0 ns | 5.0 ns |
+| gain within 0.5 dB after a range-pin change, LO static | <= 200 ns | ext | 5.4 ns | 5.0 ns | 4.9 ns |
 | bias start-up after 10 ns and 100 us supply ramps | <= 10 us | ext | 0.46 us | 0.46 us | 0.47 us |
 
 The specification asks for LO leakage, supply current, range settling and VCE on the schematic.
 The sign-off run simulates them with the drawn cells extracted, which adds their wiring. The
-linear range's lowest VCE is now the limiter's tail reference (0.363 V at slow_cold), which
-sits under the cascode from the 3 VBE node; the quad keeps 0.58 V there.
+linear range's lowest VCE belongs to the limiter's units at tt and fast_hot and to the limiter's
+tail reference at slow_cold (0.478 V), where the quad keeps 0.58 V. The reference's own row
+holds it with slow transistors at 3.0 V and 85 C, where it keeps 0.403 V under its cascode from
+the 3 VBE node and the tails 0.438 V.
 
 The project's own rows, from the same runs:
 
 | row | limit | netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| linear OIP3 at 3.0 V (fast_hot only) | >= +3 dBm | ext | | | +9.64 dBm (3.26, 3.22; VCE 0.369 V) |
+| linear OIP3 at 3.0 V (fast_hot only) | >= +3 dBm | ext | | | +9.64 dBm (3.28, 3.22; VCE 0.380 V) |
+| lowest VCE, linear two-tone, at 3.0 V and 85 C (slow_cold's process only) | >= 0.3 V | ext | | 0.403 V | |
 | triplet transconductance at zero input | >= 90 mS | ext | 148 mS | 134 mS | 166 mS |
 | each pair's R_E I / V_T, centre | 0.788 to 1.066 | ext | 0.925 | 0.978 | 0.874 |
 | each pair's R_E I / V_T, outer A and B | 1.039 to 1.405 | ext | 1.219 | 1.353 | 1.109 |
 | LO swing at the quad bases, peak differential, smaller range | >= 0.25 V | ext | 0.344 V | 0.338 V | 0.348 V |
 | outer tail current in the low-power range | <= 1 % | ext | 0.014 % | 0.013 % | 0.014 % |
-| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -114.4 dBm | -117.8 dBm | -112.9 dBm |
-| model linear OIP3 | >= +3 dBm | mod | +7.69 dBm | +4.07 dBm | +10.52 dBm |
+| simulator floor in the 13.9 and 14.2 GHz bins | <= -128 dBm | ext | -114.7 dBm | -118.0 dBm | -112.9 dBm |
+| model linear OIP3 | >= +3 dBm | mod | +7.70 dBm | +4.07 dBm | +10.52 dBm |
 | model output P1dB, linear | >= -7.6 dBm | mod | -3.7 dBm | -6.4 dBm | -1.7 dBm |
 | model output P1dB, low-power | >= -21.6 dBm | mod | -13.6 dBm | -16.0 dBm | -11.7 dBm |
 
@@ -147,7 +150,7 @@ The triplet's droop misses at slow_cold: there the outer pairs' centres, at +-(V
 R_E I / 2), lie at 62 mV, where they lie at 78 mV at tt, so +-80 mV is past them.
 
 Stretch row: linear OIP3 of at least +6 dBm, extracted, at every corner. It is met at tt
-(+7.95 dBm) and fast_hot (+10.72 dBm) and missed at slow_cold (+4.29 dBm). It gates nothing.
+(+7.95 dBm) and fast_hot (+10.73 dBm) and missed at slow_cold (+4.29 dBm). It gates nothing.
 
 ### Mismatch
 
@@ -157,22 +160,22 @@ instances average the VBE mismatch: 100 operating-point samples of the schematic
 give 2.6 % sigma on its reference current, where one unit against eight gave 5.4 %.
 
 `make mismatch` runs 20 fixed-seed mismatch samples of the linear two-tone at slow_cold, where
-OIP3 has the least margin (netlists of commit c958b40, extracted, 26.6 min of wall time and
-95.2 min of CPU time with four runs at a time):
+OIP3 has the least margin (netlists of commit 81e8432, extracted, 33.2 min of wall time and
+96.8 min of CPU time with three runs at a time, beside `make rotated`):
 
 | figure | without mismatch | mean | sigma | worst |
 |---|---|---|---|---|
-| linear OIP3 | +4.29 dBm | +4.31 dBm | 0.17 dB | +3.98 dBm (sample 10) |
+| linear OIP3 | +4.29 dBm | +4.32 dBm | 0.17 dB | +3.98 dBm (sample 10) |
 | linear gain at -35 dBm | 8.09 dB | 8.15 dB | 0.07 dB | 8.02 dB (sample 10) |
 
 The statistics cover 14 samples. Six samples (2, 3, 6, 8, 15 and 17) give no OIP3, because one
-IM3 slope lies at 3.32 to 3.37 dB/dB while the other stays at 3.05 to 3.23: without mismatch
-the slopes are 3.23 and 3.20, close to the window's edge, and the samples' offsets tilt the two
+IM3 slope lies at 3.34 to 3.39 dB/dB while the other stays at 3.06 to 3.24: without mismatch
+the slopes are 3.24 and 3.20, close to the window's edge, and the samples' offsets tilt the two
 sides apart. No row of the specification runs mismatch on the two-tone.
 
 ## What stays open
 
-- The simulator floor (own row) at -112.9 to -117.8 dBm against -128 dBm, set by the thermal
+- The simulator floor (own row) at -112.9 to -118.0 dBm against -128 dBm, set by the thermal
   step of the limiter, the quad and the followers when the LO starts (`doc/failures.md`).
 - Linear OIP3 at slow_cold misses the stretch row.
 - The triplet's gm droop at +-80 mV misses at slow_cold with that corner's own tail currents
@@ -191,7 +194,7 @@ Each of these stands in `signoff/pending` with its best figure and its recorded 
 
 ## Curves
 
-The curves come from the sign-off run of commit c958b40 and from `make model-sweeps` on the
+The curves come from the sign-off run of commit 81e8432 and from `make model-sweeps` on the
 same netlists.
 
 ![Triplet transconductance](gm_curve.png)
@@ -270,7 +273,7 @@ the IM3 at -35 dBm read about 1 dB off. Above -25 dBm per tone it runs at 1e-7, 
 tolerance stalls.
 
 Parameters that the sign-off run's block runs found (`model` bench log at each corner, `.ci/run`
-of commit c958b40):
+of commit 81e8432):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -287,8 +290,8 @@ of commit c958b40):
 | R_LO, g_LO | 100.5 ohm, 0.78 | 109.1 ohm, 0.73 | 92.0 ohm, 0.83 |
 | R_L, f_L | 78.1 ohm, 17.1 GHz | 84.9 ohm, 14.9 GHz | 71.4 ohm, 19.6 GHz |
 | g_Q linear, low-power | 1.008, 1.173 | 1.050, 1.220 | 0.982, 1.132 |
-| k_3 | 54 A^-2 | 113 A^-2 | 19 A^-2 |
-| quad's own IM3 against the triplet's, at -25 dBm | -60.0 dBc, -56 deg | -50.0 dBc, -71 deg | -67.8 dBc, -55 deg |
+| k_3 | 54 A^-2 | 114 A^-2 | 19 A^-2 |
+| quad's own IM3 against the triplet's, at -25 dBm | -60.0 dBc, -56 deg | -50.1 dBc, -71 deg | -67.8 dBc, -55 deg |
 | fit residual, rms of the swing | 0.02 % | 0.01 % | 0.03 % |
 
 The fitted V_T lies 4.1 % above kT/q at tt, 2.0 % at slow_cold and 6.3 % at fast_hot. The sign
@@ -303,9 +306,9 @@ prints the difference of the two OIP3 figures, split into gain and IIP3:
 
 | corner | model OIP3 | transistors' OIP3 | difference | gain part | IIP3 part |
 |---|---|---|---|---|---|
-| tt | +7.69 dBm | +7.95 dBm | 0.26 dB | +0.10 dB | -0.36 dB |
+| tt | +7.70 dBm | +7.95 dBm | 0.25 dB | +0.10 dB | -0.36 dB |
 | slow_cold | +4.07 dBm | +4.29 dBm | 0.22 dB | +0.10 dB | -0.32 dB |
-| fast_hot | +10.52 dBm | +10.72 dBm | 0.21 dB | +0.11 dB | -0.31 dB |
+| fast_hot | +10.52 dBm | +10.73 dBm | 0.20 dB | +0.11 dB | -0.31 dB |
 
 The planted fault `tests/faults/outer_reference_ratio.patch` sizes one half of the bias cell's
 outer reference mirror at 10 units in place of 20, which leaves both outer tails at three
@@ -321,14 +324,14 @@ is rejected under it (IM3 slopes 3.50 and 3.49 at slow_cold, 3.53 and 3.52 at tt
 two-tone at every 2.5 dB from -40 to -10 dBm (linear) and from -45 to -15 dBm (low-power) per
 tone, one tone from -40 to +10 dBm in 2 dB steps for compression, and the extracted
 transistors' low-power two-tone for the low-power agreement. The CSV files lie in
-`build/model_sweep/spec/model_sweep/CORNER/`. On the netlists of commit c958b40:
+`build/model_sweep/spec/model_sweep/CORNER/`. On the netlists of commit 81e8432:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | linear OIP3 from -40 to -20 dBm per tone | +6.4 to +9.1 dBm | +3.1 to +5.6 dBm | +9.1 to +11.7 dBm |
 | low-power OIP3 from -45 to -25 dBm per tone | -3.6 to -3.2 dBm | -6.4 to -5.6 dBm | -1.6 to -1.4 dBm |
-| low-power OIP3 at the test levels, model against transistors | -3.30 against -3.65 dBm | -5.84 against -6.25 dBm | -1.40 against -1.67 dBm |
-| difference, its gain part and IIP3 part | 0.34, +0.16, +0.18 dB | 0.41, +0.17, +0.24 dB | 0.26, +0.17, +0.09 dB |
+| low-power OIP3 at the test levels, model against transistors | -3.30 against -3.65 dBm | -5.83 against -6.25 dBm | -1.40 against -1.67 dBm |
+| difference, its gain part and IIP3 part | 0.34, +0.16, +0.18 dB | 0.41, +0.17, +0.24 dB | 0.26, +0.17, +0.10 dB |
 | input P1dB, linear | -10.9 dBm | -13.6 dBm | -8.9 dBm |
 | output P1dB, linear | -3.7 dBm | -6.4 dBm | -1.7 dBm |
 | input P1dB, low-power | -16.8 dBm | -19.2 dBm | -14.9 dBm |
@@ -336,6 +339,8 @@ transistors' low-power two-tone for the low-power agreement. The CSV files lie i
 
 OIP3 here is each level's own intercept, from its fundamental and stronger IM3 product. The
 linear range's intercept falls as the level rises (+9.0 dBm at -40 dBm per tone to +6.4 dBm at
--20 dBm at tt), which is the IM3 slope above 3 that the test levels show. The three corners ran side by side in 7 min 6 s of wall time (28.4 min of CPU
-time); one corner's block runs take about 5 min, most of it the core with injected tones, its
-transistors' low-power two-tone 6 to 7 min beside them, and each model run a few seconds.
+-20 dBm at tt), which is the IM3 slope above 3 that the test levels show. The three corners
+ran side by side in 8 min 57 s of wall time (31.6 min of CPU time), beside `make crossings` and
+`make rotated`. One corner's block runs took 6.6 to 7.4 min, most of it the core with injected
+tones, its transistors' low-power two-tone 8 to 9 min beside them, and each model run a few
+seconds.

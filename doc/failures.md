@@ -410,7 +410,7 @@ fast_hot and 3.0 V (IM3 slopes 3.34 and 3.30) and at ff with worst-case passives
 
 Neither the thermal drift nor the leakage into the IM3 bins moved the slope; the quad's
 headroom did. At the higher level the IM3 fell by 5 dB once the quad kept 0.38 V. The eight
-sinks are in the LO buffer. The limiter's tail reference is now the device with the least VCE
+sinks are in the LO buffer. The limiter's tail reference became the device with the least VCE
 (0.363 V at slow_cold, 0.369 V at fast_hot and 3.0 V), since the 3 VBE node under its cascode
 carries less of the dividers' current.
 
@@ -443,6 +443,31 @@ slow_cold and fast_hot (low-power 0.28, 0.36 and 0.22 dB), and every mixer two-t
 47 % more CPU time. It was not kept, because the fix must not cost gain. Reaching -44 dBm at
 fast_hot in the linear range would take about 2.3 times less offset power across the triplet,
 the tails and the quad together, which by instance count alone is more than doubling all three.
+
+## Limiter tail reference under 0.3 V with slow transistors hot at 3.0 V
+The linear two-tone at slow_cold's process and passives, 3.0 V and 85 C gave a lowest VCE of
+0.276 V against the 0.3 V limit (`signoff sim` of `twotone_linear`, extracted, netlists of
+commit 252a762), while the VCE rows held at the three corners and at the crossings of `make
+crossings`. It was the limiter's tail reference, a DC device at 0.286 V in the operating point,
+which `make dc-levels` had printed with no limit applied. The reference sits under an sg13_hv
+cascode whose gate is the 3 VBE node, so its VCE is two VBE less the cascode's VGS (2.052 -
+1.060 - 0.706 V there). From -40 to 85 C the two VBE lose 0.17 V and the VGS only 0.08 V, the
+slow NMOS has the largest VGS, and at 3.0 V the 3 VBE node carries the least current. None of
+the three corners puts these together.
+
+A wider cascode runs nearer threshold. Operating points of the whole mixer with the cascode's
+geometry changed (scratch deck on the same netlists, linear range):
+
+| cascode | reference VCE, slow_cold process, 3.0 V, 85 C | the same, fast_hot process, 3.6 V, -40 C |
+|---|---|---|
+| 100 um, L 0.5 um | 0.286 V | 0.619 V |
+| 400 um, L 0.5 um | 0.388 V | 0.711 V |
+| 800 um, L 0.5 um | 0.424 V | 0.742 V |
+| 400 um, L 0.45 um (landed) | 0.411 V | 0.751 V |
+
+The landed cascode is 400 um at the thick-oxide minimum length. The reference current moved by
+0.07 %. The two-tone at the crossing now gives 0.403 V, still in the reference, with OIP3
++6.85 dBm against +6.84 dBm before, and the case is the CI row `vce_min_linear_slow_hot`.
 
 ## Layout: return tracks that doubled the collector capacitance
 The first redraw sized each row's return track so that the drop along it stayed under a tenth
