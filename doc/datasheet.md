@@ -161,7 +161,7 @@ give 2.6 % sigma on its reference current, where one unit against eight gave 5.4
 
 `make mismatch` runs 20 fixed-seed mismatch samples of the linear two-tone at slow_cold, where
 OIP3 has the least margin (netlists of commit 81e8432, extracted, 33.2 min of wall time and
-96.8 min of CPU time with three runs at a time, beside `make rotated`):
+96.8 min of CPU time with three runs at a time, beside `make rotated` and `make crossings`):
 
 | figure | without mismatch | mean | sigma | worst |
 |---|---|---|---|---|
